@@ -1,0 +1,74 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from dikeep import draw, geometry, lef, place, route, schematic
+from dikeep.template import HV
+
+FAILURES = (schematic.SchematicError, place.PlacementError, geometry.GeometryError, route.RoutingError, draw.DrawError)
+
+
+def library(folder="cells"):
+    return sorted(path.stem for path in Path(folder).glob("*.toml"))
+
+
+def generate(name, folder="cells", template=HV, placement_work=None, routing_work=None):
+    cell = schematic.load(name, folder)
+    if cell.kind == "fill":
+        canvas, width = draw.filler(name, cell.width_sites, template)
+    elif cell.kind == "tap":
+        canvas, width = draw.tap(name, cell.width_sites, template)
+    else:
+        columns = place.place(cell, template, placement_work)
+        plan = geometry.build(cell, columns, template)
+        work = routing_work if routing_work is not None else cell.work.get("routing", 10.0)
+        routed = route.route(plan, template, work)
+        canvas, width = draw.logic(plan, routed, template)
+    draw.check_areas(canvas, template)
+    text = lef.macro(canvas, width, cell.kind, cell.pins, template)
+    canvas.finish()
+    return canvas, text
+
+
+def write(name, out="build", folder="cells", **limits):
+    canvas, text = generate(name, folder, **limits)
+    gds = Path(out) / "gds" / f"{name}.gds"
+    abstract = Path(out) / "lef" / f"{name}.lef"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    abstract.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(gds)
+    abstract.write_text(text)
+    return gds, abstract
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dikeep.build")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--folder", default="cells")
+    args = parser.parse_args(argv)
+    names = args.cells or library(args.folder)
+    if not names:
+        print("build: no cells", file=sys.stderr)
+        return 1
+    site = Path(args.out) / "lef" / f"{HV.site}.lef"
+    site.parent.mkdir(parents=True, exist_ok=True)
+    site.write_text(lef.site())
+    failed = 0
+    for name in names:
+        start = time.process_time()
+        for stale in (Path(args.out) / "gds" / f"{name}.gds", Path(args.out) / "lef" / f"{name}.lef"):
+            stale.unlink(missing_ok=True)
+        try:
+            write(name, args.out, args.folder)
+        except FAILURES as error:
+            print(f"build: {name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"build: {name} ({time.process_time() - start:.1f} s CPU)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

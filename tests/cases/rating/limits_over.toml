@@ -1,0 +1,3 @@
+[[corner]]
+name = "hot"
+vdd = 3.31
