@@ -91,7 +91,8 @@ def tap(name, sites, template=HV):
     canvas.add(layers.PSD, box(inset - template.strip_psd_enclosure, 0, width - inset + template.strip_psd_enclosure, top_p + template.strip_psd_enclosure))
     canvas.add(layers.ACTIV, box(inset, bottom_n, width - inset, template.height))
     pitch = template.contact + template.contact_space
-    for low, high, rail in ((template.strip_width / 2, top_p, 0.0), (bottom_n, template.height - template.strip_width / 2, template.height)):
+    clear = template.contact / 2 + template.contact_space - template.contact_active_enclosure
+    for low, high, rail in ((clear, top_p, 0.0), (bottom_n, template.height - clear, template.height)):
         y = low + template.contact_active_enclosure + template.contact / 2
         placed = []
         while y + template.contact / 2 + template.contact_active_enclosure <= high + 1e-9:
@@ -149,11 +150,19 @@ def logic(plan, routed, template=HV):
     for net, pairs in routed.metal2.items():
         for (a, b) in pairs:
             canvas.add(layers.METAL2, box(x[a[0]] - half2, y(a[1]) - half2, x[b[0]] + half2, y(b[1]) + half2))
+    # metal2 enclosure of each via: endcap along its wires, flush at the sides to avoid notches
+    long = template.via1 + 2 * template.metal2_endcap
     for net, nodes in routed.vias.items():
+        pairs = routed.metal2.get(net, [])
         for (i, k) in nodes:
             canvas.add(layers.VIA1, square(x[i], y(k), template.via1))
             canvas.add(layers.METAL1, square(x[i], y(k), template.via_pad))
-            canvas.add(layers.METAL2, square(x[i], y(k), template.via1 + 2 * template.metal2_endcap))
+            across = any((i, k) in pair and pair[0][1] == pair[1][1] for pair in pairs)
+            along = any((i, k) in pair and pair[0][0] == pair[1][0] for pair in pairs)
+            if across or not along:
+                canvas.add(layers.METAL2, box(x[i] - long / 2, y(k) - half2, x[i] + long / 2, y(k) + half2))
+            if along or not across:
+                canvas.add(layers.METAL2, box(x[i] - half2, y(k) - long / 2, x[i] + half2, y(k) + long / 2))
 
     # pins
     nets = net_shapes(plan, routed, template)

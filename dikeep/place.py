@@ -97,6 +97,36 @@ def place(cell, template=HV, work=None):
             for c in range(columns):
                 model.Add(occupied[other, c] <= 1 - sum(at[f, c, flip] for flip in (0, 1)))
 
+    # a bus net runs on the access row of the nmos row, so no supply diffusion may sit inside its span
+    for bus in cell.order.get("bus", []):
+        members = [f for f in rows["n"] if bus in (f.left, f.right)]
+        if not members:
+            continue
+        low = model.NewIntVar(0, columns - 1, f"bus_low_{bus}")
+        high = model.NewIntVar(0, columns - 1, f"bus_high_{bus}")
+        for f in members:
+            position = sum(c * at[f, c, flip] for c in range(columns) for flip in (0, 1))
+            model.Add(low <= position)
+            model.Add(high >= position)
+        reach = template.track_y(template.first_track) + template.contact / 2 + template.contact_active_enclosure - template.nmos_bottom
+        for f in rows["n"]:
+            narrow = f.width < reach - 1e-9
+            if "VSS" not in (f.left, f.right) and not narrow:
+                continue
+            for c in range(columns):
+                for flip in (0, 1):
+                    left, right = ends(f, flip)
+                    if bus in (left, right) and not narrow:
+                        # a footer finger sits at an end of the span, its supply side outward
+                        if right == "VSS":
+                            model.Add(high == c).OnlyEnforceIf(at[f, c, flip])
+                        else:
+                            model.Add(low == c).OnlyEnforceIf(at[f, c, flip])
+                    else:
+                        before = model.NewBoolVar("")
+                        model.Add(c < low).OnlyEnforceIf([at[f, c, flip], before])
+                        model.Add(c > high).OnlyEnforceIf([at[f, c, flip], before.Not()])
+
     used = {}
     for c in range(columns):
         used[c] = model.NewBoolVar(f"used_{c}")
@@ -149,7 +179,7 @@ def place(cell, template=HV, work=None):
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.linearization_level = 0
-    solver.parameters.max_deterministic_time = work if work is not None else cell.work.get("placement", 30.0)
+    solver.parameters.max_deterministic_time = work if work is not None else cell.work.get("placement", 1.0)
     status = solver.Solve(model)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise PlacementError(f"{cell.name}: placement did not solve within a work limit of {solver.parameters.max_deterministic_time}")

@@ -1,0 +1,3 @@
+* fill, no devices
+.subckt dikeep_fill_1 VDD VSS
+.ends
