@@ -1,0 +1,6 @@
+dynamic = ["X", "XB"]
+
+[pins]
+D = "input"
+CLK = "input"
+Q = "output"

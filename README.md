@@ -1,0 +1,46 @@
+# dikeep
+
+dikeep is a generator and library of hardened footed-domino cells for the IHP SG13G2 process, drawn on the thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos) at 3.3 V for the read-out logic of a space instrument. It ports the keeper topologies of "Footer Voltage Controlled Dual Keeper Domino Logic with Static Switching Approach" (Parashar, Trivedi, Agarwal, Pandey) to the project's own row template: the Grounded PMOS Keeper (GPK) as the baseline, FVCDK, and FVCDK-SS with its pseudo-dynamic buffer.
+
+Every cell starts from a hand-written schematic (`cells/NAME.sp`) and a short recipe (`cells/NAME.toml`). The generator folds wide devices, places the fingers with OR-Tools CP-SAT, assigns every net a routing track with CP-SAT, and writes the layout with klayout.db and the LEF abstract from the drawn geometry. The schematic is never derived from the layout.
+
+## Set-up and use
+
+On a fresh machine of the project's kind, two commands do all the set-up, build every view and run every test:
+
+```
+make
+make test
+```
+
+`make` creates the virtual environment `.venv` with the packages in `requirements.txt` and builds every cell into `build/gds` and `build/lef`. `make views` copies the rebuilt LEF files into `lef/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges the drawn cells in the kit's DRC, in every abutment, in LVS against the schematics, in extraction and LEF, against the kit's own cells, and later the Verilog, Liberty and specification rows. The configuration is `signoff/dikeep.toml`, which includes the locked specification `signoff/dikeep.limits.toml`. Only `SIGNOFF PASS`, the last line of a run, means the library is signed off. Until then `signoff/pending` lists every open item, and CI prints it.
+
+## Packages
+
+| Package | Use |
+|---|---|
+| OR-Tools (PyPI `ortools`) | CP-SAT placement and track assignment |
+| KLayout (PyPI `klayout`) | klayout.db for drawing, GDS writing and region operations |
+| pytest | unit tests |
+| Magic, netgen, KLayout, ngspice | run by `signoff`, Magic extraction through `signoff extract` |
+
+numpy is named in the requirements but no project module imports it yet, so it is not installed. It comes with the characterisation.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `dikeep/` | generator, LEF writer and the device-rating check |
+| `cells/` | schematics and recipes |
+| `lef/` | committed LEF abstracts, written by `dikeep.build` |
+| `signoff/` | sign-off configuration, locked specification, pending list |
+| `study/` | schematic sizing runs and circuit studies |
+| `tests/` | unit tests, `tests/cases` (the project's own inputs), `tests/fixtures` (files from elsewhere) |
+| `doc/` | row template, cells, CI times, design review |
+| `build/` | GDS, extracted netlists and sign-off runs, never committed |
+
+The device-rating check runs as `python -m dikeep.rating cells/*.sp`.
