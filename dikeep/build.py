@@ -6,7 +6,7 @@ from pathlib import Path
 from dikeep import draw, geometry, lef, place, route, schematic
 from dikeep.template import HV
 
-FAILURES = (schematic.SchematicError, place.PlacementError, geometry.GeometryError, route.RoutingError, draw.DrawError)
+FAILURES = (schematic.SchematicError, place.PlacementError, geometry.GeometryError, route.RoutingError, draw.DrawError, lef.LefError)
 
 
 def library(folder="cells"):

@@ -6,6 +6,10 @@ from dikeep.template import HV
 GENERATOR = "written by dikeep.build from the drawn layout"
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
 LAYER_NAMES = {layers.METAL1: "Metal1", layers.METAL2: "Metal2"}
 
 
@@ -19,7 +23,7 @@ def rectangles(region):
     for polygon in region.merged().each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not piece.is_box():
-                raise ValueError(f"non-rectangular piece {piece}")
+                raise LefError(f"non-rectangular piece {piece}")
             found.append(piece.bbox())
     return sorted((b.left, b.bottom, b.right, b.top) for b in found)
 
@@ -59,7 +63,7 @@ def macro(canvas, width, kind, pins, template=HV):
         probe = db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(layers.DBU)
         shapes = pin_region.interacting(db.Region(probe))
         if shapes.is_empty():
-            raise ValueError(f"{name}: pin {pin} label is off its pin shapes")
+            raise LefError(f"{name}: pin {pin} label is off its pin shapes")
         claimed += shapes
         direction = pins.get(pin, "inout").upper()
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {USES.get(pin, 'SIGNAL')} ;"]

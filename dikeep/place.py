@@ -70,6 +70,15 @@ def place(cell, template=HV, work=None):
     def ends(f, flip):
         return (f.left, f.right) if flip == 0 else (f.right, f.left)
 
+    def extent(members, name):
+        low = model.NewIntVar(0, columns - 1, f"low_{name}")
+        high = model.NewIntVar(0, columns - 1, f"high_{name}")
+        for f in members:
+            position = sum(c * at[f, c, flip] for c in range(columns) for flip in (0, 1))
+            model.Add(low <= position)
+            model.Add(high >= position)
+        return low, high
+
     occupied, shared, broken, wide, gate_width = {}, {}, {}, {}, {}
     for kind in "np":
         for c in range(columns):
@@ -102,12 +111,7 @@ def place(cell, template=HV, work=None):
         members = [f for f in rows["n"] if bus in (f.left, f.right)]
         if not members:
             continue
-        low = model.NewIntVar(0, columns - 1, f"bus_low_{bus}")
-        high = model.NewIntVar(0, columns - 1, f"bus_high_{bus}")
-        for f in members:
-            position = sum(c * at[f, c, flip] for c in range(columns) for flip in (0, 1))
-            model.Add(low <= position)
-            model.Add(high >= position)
+        low, high = extent(members, f"bus_{bus}")
         reach = template.track_y(template.first_track) + template.contact / 2 + template.contact_active_enclosure - template.nmos_bottom
         for f in rows["n"]:
             narrow = f.width < reach - 1e-9
@@ -153,12 +157,7 @@ def place(cell, template=HV, work=None):
         members = [f for f in fingers if net in (f.left, f.right, f.gate)]
         if len(members) < 2 or net in ("VDD", "VSS"):
             continue
-        low = model.NewIntVar(0, columns - 1, f"low_{net}")
-        high = model.NewIntVar(0, columns - 1, f"high_{net}")
-        for f in members:
-            position = sum(c * at[f, c, flip] for c in range(columns) for flip in (0, 1))
-            model.Add(low <= position)
-            model.Add(high >= position)
+        low, high = extent(members, net)
         spans.append(high - low)
 
     # same gate net over each other

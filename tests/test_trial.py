@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 from dikeep import build, route
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def test_or16_trial_routes(tmp_path):
@@ -16,4 +18,19 @@ def test_or16_trial_routes(tmp_path):
 @pytest.mark.xfail(raises=route.RoutingError, strict=True,
                    reason="listed miss: one trunk a net cannot route the latch's cross-coupled storage and clock nets")
 def test_latch_trial_routes(tmp_path):
-    build.write("dikeep_latch_trial", out=tmp_path, folder=ROOT / "tests" / "cases")
+    build.write("dikeep_latch_trial", out=tmp_path, folder=CASES)
+
+
+@pytest.mark.xfail(raises=route.RoutingError, strict=True,
+                   reason="listed miss: the OR16 FVCDK-SS output net, held to Metal1, finds no track")
+def test_or16_fvcdkss_routes(tmp_path):
+    name = "dikeep_or16_fvcdkss_1"
+    shutil.copy(ROOT / "cells" / f"{name}.sp", tmp_path)
+    shutil.copy(CASES / "trials" / f"{name}.toml", tmp_path)
+    build.write(name, out=tmp_path / "build", folder=tmp_path)
+
+
+@pytest.mark.xfail(raises=route.RoutingError, strict=True,
+                   reason="listed miss: a cell of one gate column has no room for a two-edge input pin beside the output verticals")
+def test_inverter_routes(tmp_path):
+    build.write("dikeep_inv_rated", out=tmp_path, folder=CASES / "generator")

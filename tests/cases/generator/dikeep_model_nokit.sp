@@ -1,0 +1,5 @@
+* nmos of a made-up kit
+.subckt dikeep_model_nokit A Y VDD VSS
+XMP Y A VDD VDD sg13_hv_pmos w=1.00u l=0.50u
+XMN Y A VSS VSS nokit_nmos w=0.60u l=0.60u
+.ends

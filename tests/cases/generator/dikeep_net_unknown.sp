@@ -1,0 +1,5 @@
+* inverter whose recipe names a missing net
+.subckt dikeep_net_unknown A Y VDD VSS
+XMP Y A VDD VDD sg13_hv_pmos w=1.00u l=0.50u
+XMN Y A VSS VSS sg13_hv_nmos w=0.60u l=0.60u
+.ends

@@ -1,0 +1,5 @@
+dynamic = ["NOPE"]
+
+[pins]
+A = "input"
+Y = "output"

@@ -1,0 +1,4 @@
+[pins]
+A = "input"
+B = "input"
+Y = "output"
