@@ -108,7 +108,8 @@ def build(cell, columns, template=HV):
     gate_lengths = [max(f.length for f in (column.n, column.p) if f) for column in columns]
     diffusion = template.diffusion_width
     wide = 2 * template.end_diffusion + template.active_space
-    x = template.side_keepout + template.end_diffusion
+    spare = cell.order.get("spare_tracks", 0)
+    x = template.side_keepout + template.end_diffusion + spare * template.site_width
     gate_left = []
     for c in range(count):
         gate_left.append(r(x))
@@ -121,8 +122,10 @@ def build(cell, columns, template=HV):
     gate_left = [r(value + shift) for value in gate_left]
     gate_x = [r(gate_left[c] + gate_lengths[c] / 2) for c in range(count)]
 
-    # grid columns
-    xs, gate_column, slot_columns = [], {}, {}
+    # grid columns, with empty routing columns at the left end give a narrow cell room for its pins
+    first = gate_left[0] - template.contact_gate_space - template.contact / 2
+    xs = [r(first - (spare - index) * template.site_width) for index in range(spare)]
+    gate_column, slot_columns = {}, {}
     for c in range(count + 1):
         if c > 0:
             gate_column[c - 1] = len(xs)

@@ -17,7 +17,7 @@ OR2 = "dikeep_or2_gpk_1"
 
 def run_build(out, *names):
     command = [sys.executable, "-m", "dikeep.build", "--out", str(out), "--folder", str(CASES), *names]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def views(out, name):

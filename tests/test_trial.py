@@ -31,6 +31,11 @@ def test_or16_fvcdkss_routes(tmp_path):
 
 
 @pytest.mark.xfail(raises=route.RoutingError, strict=True,
-                   reason="listed miss: a cell of one gate column has no room for a two-edge input pin beside the output verticals")
+                   reason="listed miss: without a spare track, a cell of one gate column has no room for a two-edge input pin beside the output verticals")
 def test_inverter_routes(tmp_path):
     build.write("dikeep_inv_rated", out=tmp_path, folder=CASES / "generator")
+
+
+def test_inverter_routes_with_spare_track(tmp_path):
+    gds, abstract = build.write("dikeep_inv_spare", out=tmp_path, folder=CASES / "generator")
+    assert "SIZE 2.4 BY 7.56" in abstract.read_text()

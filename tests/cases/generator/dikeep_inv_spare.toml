@@ -1,0 +1,6 @@
+[order]
+spare_tracks = 1
+
+[pins]
+A = "input"
+Y = "output"
