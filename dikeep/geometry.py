@@ -122,7 +122,7 @@ def build(cell, columns, template=HV):
     gate_left = [r(value + shift) for value in gate_left]
     gate_x = [r(gate_left[c] + gate_lengths[c] / 2) for c in range(count)]
 
-    # grid columns, with empty routing columns at the left end give a narrow cell room for its pins
+    # grid columns, spare ones first to give a narrow cell room for its pins
     first = gate_left[0] - template.contact_gate_space - template.contact / 2
     xs = [r(first - (spare - index) * template.site_width) for index in range(spare)]
     gate_column, slot_columns = {}, {}

@@ -6,11 +6,11 @@ from dikeep.template import HV
 GENERATOR = "written by dikeep.build from the drawn layout"
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
+LAYER_NAMES = {layers.METAL1: "Metal1", layers.METAL2: "Metal2"}
 
 
 class LefError(Exception):
     pass
-LAYER_NAMES = {layers.METAL1: "Metal1", layers.METAL2: "Metal2"}
 
 
 def number(value):

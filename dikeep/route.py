@@ -22,7 +22,6 @@ class Routed:
     vias: dict = field(default_factory=dict)
     contacts: dict = field(default_factory=dict)
     access: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -302,10 +301,8 @@ class Router:
                     routed.vias[net] = sorted(option.vias)
                     routed.contacts.update(option.contacts)
                     routed.access += sorted(option.access)
-                    routed.tracks[net] = (option.layer, option.row)
                     lonely = option.metal1 - {node for edge in option.edges1 for node in edge}
                     routed.metal1[net] += [(node, node) for node in sorted(lonely)]
-        routed.status = solver.StatusName(status)
         return routed
 
 
