@@ -1,7 +1,6 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 SOURCES := $(wildcard cells/*.sp cells/*.toml dikeep/*.py)
 STAMP := build/.layouts
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -19,7 +18,7 @@ $(PY): requirements.txt
 venv: $(PY)
 
 $(STAMP): $(PY) $(SOURCES)
-	@$(call TIMED,$(PY) -m dikeep.build --out build $(CELLS),layouts)
+	@$(call TIMED,$(PY) -m dikeep.build --out build,layouts)
 	touch $(STAMP)
 
 layouts: $(STAMP)

@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+import traceback
 from pathlib import Path
 
 from dikeep import draw, geometry, lef, place, route, schematic
@@ -9,8 +10,9 @@ from dikeep.template import HV
 FAILURES = (schematic.SchematicError, place.PlacementError, geometry.GeometryError, route.RoutingError, draw.DrawError, lef.LefError)
 
 
+# a schematic without a recipe, or a recipe without a schematic, is listed so that it fails
 def library(folder="cells"):
-    return sorted(path.stem for path in Path(folder).glob("*.toml"))
+    return sorted({path.stem for pattern in ("*.sp", "*.toml") for path in Path(folder).glob(pattern)})
 
 
 def generate(name, folder="cells", template=HV, placement_work=None, routing_work=None):
@@ -62,7 +64,11 @@ def main(argv=None):
             stale.unlink(missing_ok=True)
         try:
             write(name, args.out, args.folder)
-        except FAILURES as error:
+        except Exception as error:
+            # a crash is a generator bug, so its trace is printed, and the other cells still build
+            if not isinstance(error, FAILURES):
+                traceback.print_exc()
+                error = f"{type(error).__name__}: {error}"
             print(f"build: {name}: {error}", file=sys.stderr)
             failed += 1
             continue

@@ -84,7 +84,7 @@ def tap(name, sites, template=HV):
     canvas = Canvas(name)
     width = round(sites * template.site_width, 3)
     frame(canvas, width, template, band=False)
-    inset = 0.20
+    inset = template.tap_inset
     top_p = template.nwell_edge - template.nwell_overhang
     bottom_n = template.nwell_edge + template.nwell_overhang
     canvas.add(layers.ACTIV, box(inset, 0, width - inset, top_p))
@@ -117,8 +117,6 @@ def logic(plan, routed, template=HV):
     for strip in plan.strips:
         for cy in strip.contacts:
             canvas.add(layers.CONT, square(strip.x, cy, template.contact))
-        if strip.contacts:
-            canvas.add(layers.METAL1, box(strip.x - template.metal1_width / 2, strip.bottom, strip.x + template.metal1_width / 2, strip.top))
 
     # gate poly and contacts
     for index, gate in enumerate(plan.gates):
@@ -135,37 +133,34 @@ def logic(plan, routed, template=HV):
                 high = template.pmos_top + template.poly_endcap
             canvas.add(layers.GATPOLY, box(gate.x - finger.length / 2, low, gate.x + finger.length / 2, high))
         canvas.add(layers.CONT, square(x[column], cy, template.contact))
-        canvas.add(layers.METAL1, square(x[column], cy, template.contact_pad))
 
-    for (column, row) in routed.access:
-        canvas.add(layers.CONT, square(x[column], y(row), template.contact))
-        canvas.add(layers.METAL1, square(x[column], y(row), template.contact_pad))
+    for nodes in routed.access.values():
+        for (column, row) in nodes:
+            canvas.add(layers.CONT, square(x[column], y(row), template.contact))
 
-    # routed metal
-    half1 = template.metal1_width / 2
-    half2 = template.metal2_width / 2
-    for net, pairs in routed.metal1.items():
-        for (a, b) in pairs:
-            canvas.add(layers.METAL1, box(x[a[0]] - half1, y(a[1]) - half1, x[b[0]] + half1, y(b[1]) + half1))
+    # metal of each net
+    nets = metal1_shapes(plan, routed, template)
+    for shapes in nets.values():
+        for shape in shapes:
+            canvas.add(layers.METAL1, shape)
+    half = template.metal2_width / 2
     for net, pairs in routed.metal2.items():
         for (a, b) in pairs:
-            canvas.add(layers.METAL2, box(x[a[0]] - half2, y(a[1]) - half2, x[b[0]] + half2, y(b[1]) + half2))
-    # metal2 enclosure of each via: endcap along its wires, flush at the sides to avoid notches
-    long = template.via1 + 2 * template.metal2_endcap
+            canvas.add(layers.METAL2, box(x[a[0]] - half, y(a[1]) - half, x[b[0]] + half, y(b[1]) + half))
+    # metal2 enclosure of each via, with an endcap along its wires and flush at the sides to avoid notches
+    length = template.via_metal2_length
     for net, nodes in routed.vias.items():
         pairs = routed.metal2.get(net, [])
         for (i, k) in nodes:
             canvas.add(layers.VIA1, square(x[i], y(k), template.via1))
-            canvas.add(layers.METAL1, square(x[i], y(k), template.via_pad))
             across = any((i, k) in pair and pair[0][1] == pair[1][1] for pair in pairs)
             along = any((i, k) in pair and pair[0][0] == pair[1][0] for pair in pairs)
             if across or not along:
-                canvas.add(layers.METAL2, box(x[i] - long / 2, y(k) - half2, x[i] + long / 2, y(k) + half2))
+                canvas.add(layers.METAL2, box(x[i] - length / 2, y(k) - half, x[i] + length / 2, y(k) + half))
             if along or not across:
-                canvas.add(layers.METAL2, box(x[i] - half2, y(k) - long / 2, x[i] + half2, y(k) + long / 2))
+                canvas.add(layers.METAL2, box(x[i] - half, y(k) - length / 2, x[i] + half, y(k) + length / 2))
 
     # pins
-    nets = net_shapes(plan, routed, template)
     for pin in plan.pins:
         shapes = nets.get(pin, [])
         if not shapes:
@@ -177,7 +172,7 @@ def logic(plan, routed, template=HV):
     return canvas, width
 
 
-def net_shapes(plan, routed, template=HV):
+def metal1_shapes(plan, routed, template=HV):
     x = plan.xs
     y = template.track_y
     half = template.metal1_width / 2
@@ -188,12 +183,12 @@ def net_shapes(plan, routed, template=HV):
     for index, gate in enumerate(plan.gates):
         column, row = routed.contacts[index]
         nets.setdefault(gate.net, []).append(square(x[column], y(row), template.contact_pad))
+    for net, nodes in routed.access.items():
+        for (column, row) in nodes:
+            nets.setdefault(net, []).append(square(x[column], y(row), template.contact_pad))
     for net, pairs in routed.metal1.items():
         for (a, b) in pairs:
             nets.setdefault(net, []).append(box(x[a[0]] - half, y(a[1]) - half, x[b[0]] + half, y(b[1]) + half))
-    for strip in plan.strips:
-        if strip.access is not None and (strip.column, strip.access) in routed.access:
-            nets.setdefault(strip.net, []).append(square(strip.x, y(strip.access), template.contact_pad))
     for net, nodes in routed.vias.items():
         for (i, k) in nodes:
             nets.setdefault(net, []).append(square(x[i], y(k), template.via_pad))
@@ -201,9 +196,9 @@ def net_shapes(plan, routed, template=HV):
 
 
 def check_areas(canvas, template=HV):
-    for layer, least in ((layers.METAL1, 0.09), (layers.METAL2, 0.144), (layers.GATPOLY, 0.09)):
+    for layer, least in ((layers.METAL1, template.metal1_area), (layers.METAL2, template.metal2_area), (layers.GATPOLY, template.poly_area)):
         for polygon in canvas.region(layer).each():
             area = polygon.area() * layers.DBU * layers.DBU
             if area < least - 1e-9:
-                box_ = polygon.bbox().to_dtype(layers.DBU)
-                raise DrawError(f"{canvas.top.name}: {layer} piece of {area:.4f} um2 at {box_} is under {least} um2")
+                bounds = polygon.bbox().to_dtype(layers.DBU)
+                raise DrawError(f"{canvas.top.name}: {layer} piece of {area:.4f} um2 at {bounds} is under {least} um2")

@@ -49,7 +49,7 @@ class Plan:
     pins: dict
 
 
-def r(value):
+def snap(value):
     return round(value * 200) / 200
 
 
@@ -61,13 +61,13 @@ def contact_stack(bottom, top, template=HV):
     pitch = template.contact + template.contact_space
     span = (count - 1) * pitch
     first = (bottom + top) / 2 - span / 2
-    return [r(first + index * pitch) for index in range(count)]
+    return [snap(first + index * pitch) for index in range(count)]
 
 
 def row_extent(kind, width, template=HV):
     if kind == "n":
-        return template.nmos_bottom, r(template.nmos_bottom + width)
-    return r(template.pmos_top - width), template.pmos_top
+        return template.nmos_bottom, snap(template.nmos_bottom + width)
+    return snap(template.pmos_top - width), template.pmos_top
 
 
 def build(cell, columns, template=HV):
@@ -112,19 +112,19 @@ def build(cell, columns, template=HV):
     x = template.side_keepout + template.end_diffusion + spare * template.site_width
     gate_left = []
     for c in range(count):
-        gate_left.append(r(x))
+        gate_left.append(snap(x))
         x += gate_lengths[c]
         if c < count - 1:
             x += wide if any(s[0] == "broken" for s in slots[c + 1].values()) else diffusion
     content = x + template.end_diffusion + template.side_keepout
     width = template.snap_width(content)
-    shift = r((width - content) / 2)
-    gate_left = [r(value + shift) for value in gate_left]
-    gate_x = [r(gate_left[c] + gate_lengths[c] / 2) for c in range(count)]
+    shift = snap((width - content) / 2)
+    gate_left = [snap(value + shift) for value in gate_left]
+    gate_x = [snap(gate_left[c] + gate_lengths[c] / 2) for c in range(count)]
 
     # grid columns, spare ones first to give a narrow cell room for its pins
     first = gate_left[0] - template.contact_gate_space - template.contact / 2
-    xs = [r(first - (spare - index) * template.site_width) for index in range(spare)]
+    xs = [snap(first - (spare - index) * template.site_width) for index in range(spare)]
     gate_column, slot_columns = {}, {}
     for c in range(count + 1):
         if c > 0:
@@ -134,11 +134,11 @@ def build(cell, columns, template=HV):
         end = gate_left[c] if c < count else gate_left[-1] + gate_lengths[-1] + template.end_diffusion + template.contact_gate_space
         offset = template.contact_gate_space + template.contact / 2
         if c == 0:
-            left_x = right_x = r(end - offset)
+            left_x = right_x = snap(end - offset)
         elif c == count:
-            left_x = right_x = r(start + offset)
+            left_x = right_x = snap(start + offset)
         else:
-            left_x, right_x = r(start + offset), r(end - offset)
+            left_x, right_x = snap(start + offset), snap(end - offset)
         entries = {}
         for position in sorted({left_x, right_x}):
             entries[position] = len(xs)
@@ -152,7 +152,7 @@ def build(cell, columns, template=HV):
             f = columns[c].finger(kind)
             if f:
                 bottom, top = row_extent(kind, f.width, template)
-                actives.append((kind, gate_left[c] - 0.0, bottom, gate_left[c] + gate_lengths[c], top))
+                actives.append((kind, gate_left[c], bottom, gate_left[c] + gate_lengths[c], top))
     for c in range(count + 1):
         left_x, right_x, entries = slot_columns[c]
         start = gate_left[c - 1] + gate_lengths[c - 1] if c > 0 else None
@@ -164,20 +164,19 @@ def build(cell, columns, template=HV):
                 actives.append((kind, start, bottom, end, top))
                 for finger, edge in ((left, "left"), (right, "right")):
                     if finger.width > low + 1e-9:
-                        fb, ft = row_extent(kind, finger.width, template)
+                        finger_bottom, finger_top = row_extent(kind, finger.width, template)
                         if edge == "left":
-                            actives.append((kind, start, fb, end - template.poly_active_space, ft))
+                            actives.append((kind, start, finger_bottom, end - template.poly_active_space, finger_top))
                         else:
-                            actives.append((kind, start + template.poly_active_space, fb, end, ft))
+                            actives.append((kind, start + template.poly_active_space, finger_bottom, end, finger_top))
                 if contacted:
-                    position = left_x if left_x == right_x else left_x
-                    strips.append(_strip(net, kind, entries[position], position, bottom, top, template))
+                    strips.append(_strip(net, kind, entries[left_x], left_x, bottom, top, template))
                 continue
             pieces = []
             if shape in ("broken", "left"):
-                pieces.append((left.right, left, start, r(start + template.end_diffusion), left_x))
+                pieces.append((left.right, left, start, snap(start + template.end_diffusion), left_x))
             if shape in ("broken", "right"):
-                pieces.append((right.left, right, r(end - template.end_diffusion), end, right_x))
+                pieces.append((right.left, right, snap(end - template.end_diffusion), end, right_x))
             for net, finger, x0, x1, position in pieces:
                 bottom, top = row_extent(kind, finger.width, template)
                 actives.append((kind, x0, bottom, x1, top))
@@ -213,7 +212,7 @@ def build(cell, columns, template=HV):
             if f:
                 polys.append((c, f))
 
-    return Plan(cell.name, width, xs, gates, strips, actives, polys, r(nmos_top), r(pmos_bottom), gap_rows,
+    return Plan(cell.name, width, xs, gates, strips, actives, polys, snap(nmos_top), snap(pmos_bottom), gap_rows,
                 list(cell.dynamic), dict(cell.pins))
 
 
@@ -245,7 +244,7 @@ def _strip(net, kind, column, x, bottom, top, template):
             raise GeometryError(f"diffusion of {net} at x={x} is too narrow for a contact")
         low = contacts[0] - template.contact / 2 - template.metal1_endcap
         high = contacts[-1] + template.contact / 2 + template.metal1_endcap
-    strip = Strip(net, kind, column, x, None if low is None else r(low), None if high is None else r(high), contacts)
+    strip = Strip(net, kind, column, x, None if low is None else snap(low), None if high is None else snap(high), contacts)
     strip.access = None if net == SUPPLY[kind] else access
     return strip
 
@@ -259,6 +258,6 @@ def _own_rows(strip, template):
     rows = [k for k in template.tracks() if strip.bottom - wire + 1e-6 < template.track_y(k) < strip.top + wire - 1e-6]
     strip.rows = rows
     if rows:
-        strip.bottom = r(min(strip.bottom, template.track_y(rows[0]) - template.metal1_width / 2))
-        strip.top = r(max(strip.top, template.track_y(rows[-1]) + template.metal1_width / 2))
+        strip.bottom = snap(min(strip.bottom, template.track_y(rows[0]) - template.metal1_width / 2))
+        strip.top = snap(max(strip.top, template.track_y(rows[-1]) + template.metal1_width / 2))
     strip.near = [k for k in template.tracks() if k not in rows and strip.bottom - pad + 1e-6 < template.track_y(k) < strip.top + pad - 1e-6]

@@ -48,7 +48,6 @@ def site(template=HV):
 
 def macro(canvas, width, kind, pins, template=HV):
     name = canvas.top.name
-    layout = canvas.layout
     metal = {layer: canvas.region(layer) for layer in LAYER_NAMES}
     pin_region = canvas.region(layers.METAL1_PIN)
     labels = {text: (x, y) for layer, text, x, y in canvas.labels}
@@ -70,12 +69,13 @@ def macro(canvas, width, kind, pins, template=HV):
         if pin in USES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"] + rect_lines(shapes, "        ") + ["    END", f"  END {pin}"]
-    lines.append("  OBS")
+
+    obstructions = []
     for layer, layer_name in LAYER_NAMES.items():
         rest = metal[layer] - claimed if layer == layers.METAL1 else metal[layer]
         if not rest.is_empty():
-            lines += [f"    LAYER {layer_name} ;"] + rect_lines(rest, "      ")
-    lines += ["  END", f"END {name}", "END LIBRARY", ""]
-    if lines[-5] == "  OBS":
-        lines[-5:-3] = []
+            obstructions += [f"    LAYER {layer_name} ;"] + rect_lines(rest, "      ")
+    if obstructions:
+        lines += ["  OBS"] + obstructions + ["  END"]
+    lines += [f"END {name}", "END LIBRARY", ""]
     return "\n".join(lines)

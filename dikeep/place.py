@@ -147,8 +147,8 @@ def place(cell, template=HV, work=None):
             model.AddImplication(broken[kind, c], wide[c])
 
     # width in units of 10 nm
-    slot = round(HV.diffusion_width * 100)
-    gap = round((2 * HV.end_diffusion + HV.active_space) * 100) - slot
+    slot = round(template.diffusion_width * 100)
+    gap = round((2 * template.end_diffusion + template.active_space) * 100) - slot
     width = sum(gate_width[c] + slot * used[c] for c in range(columns)) + sum(gap * wide[c] for c in range(columns - 1))
 
     # net spans

@@ -6,8 +6,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from dikeep.schematic import MANTISSA, MOS_MODELS, Unreadable, assignments, number, statements, tokens
+from dikeep.template import HV
+
 SUPPLY_MAX = 3.3
-MIN_LENGTH = {"sg13_hv_nmos": 0.60e-6, "sg13_hv_pmos": 0.50e-6}
 KIT_PREFIX = "sg13_"
 
 # a length this long is a missing unit, not a device
@@ -15,13 +17,7 @@ LENGTH_PLAUSIBLE = 100e-6
 
 DEFAULT_LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "dikeep.limits.toml"
 
-SCALE = {
-    "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-    "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
-}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
-NUMBER_IN_EXPRESSION = re.compile(
-    r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
+NUMBER_IN_EXPRESSION = re.compile(rf"(?<![\w.])({MANTISSA})([a-z]*)", re.IGNORECASE)
 NAME = re.compile(r"[a-z_][\w.]*$", re.IGNORECASE)
 
 SOURCE_KEYWORDS = {"dc", "ac", "pulse", "pwl", "sin", "exp"}
@@ -30,6 +26,13 @@ SKIPPED_STATEMENTS = {".include", ".inc", ".lib", ".endl", ".end", ".global", ".
                       ".temp", ".tran", ".ac", ".dc", ".op", ".meas", ".measure", ".save", ".print",
                       ".ic", ".nodeset", ".model", ".func", ".csparam", ".title", ".noise", ".tf",
                       ".pz", ".sens", ".four", ".disto", ".width", ".probe"}
+
+# levels are rated on V sources only, so passives and current sources are taken as written
+# and any other element is refused, because the level it sets cannot be judged
+PASSIVE_ELEMENTS = "rcli"
+UNJUDGED_ELEMENTS = {"b": "behavioural source", "e": "voltage-controlled voltage source",
+                     "f": "current-controlled current source", "g": "voltage-controlled current source",
+                     "h": "current-controlled voltage source"}
 
 
 @dataclass(frozen=True)
@@ -42,92 +45,15 @@ class Finding:
         return f"{self.file}:{self.line}: {self.message}"
 
 
-class Unreadable(Exception):
-    pass
-
-
-@dataclass
-class Statement:
-    line: int
-    text: str
-
-
-def number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise Unreadable(f"cannot read {text!r} as a number")
-    mantissa, suffix = match.groups()
-    if not suffix:
-        return float(mantissa)
-    scale = SCALE.get(suffix.lower())
-    if scale is None:
-        raise Unreadable(f"unknown unit suffix {suffix!r} in {text!r}")
-    return float(mantissa) * scale
-
-
-def tokens(text, separators=""):
-    result = []
-    current = ""
-    depth = 0
-    quoted = False
-    for char in text:
-        if char == "'" and depth == 0:
-            quoted = not quoted
-        elif char == "{" and not quoted:
-            depth += 1
-        elif char == "}" and not quoted:
-            depth -= 1
-        if depth == 0 and not quoted and (char.isspace() or char in separators):
-            if current:
-                result.append(current)
-            current = ""
-        else:
-            current += char
-    if depth != 0 or quoted:
-        raise Unreadable("unbalanced braces or quotes")
-    if current:
-        result.append(current)
-    return result
-
-
-def statements(path):
+def read_deck(path):
     try:
         text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise Unreadable(f"cannot read file: {error}") from None
 
-    # ngspice takes line one as the title; it is judged here like any other line,
+    # ngspice takes line one as the title, but here it is judged like any other line,
     # so decks open with a comment
-    result = []
-    findings = []
-    for line_number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not result:
-                findings.append(Finding(str(path), line_number, "continuation line with nothing to continue"))
-                continue
-            result[-1].text += " " + line[1:].strip()
-            continue
-        result.append(Statement(line_number, line))
-
-    for statement in result:
-        statement.text = re.sub(r"\s*=\s*", "=", statement.text)
-    return result, findings
-
-
-def assignments(words):
-    values = {}
-    for word in words:
-        key, equals, value = word.partition("=")
-        if not equals or not key or not value:
-            raise Unreadable(f"cannot read {word!r} as name=value")
-        key = key.lower()
-        if key in values:
-            raise Unreadable(f"{key} given twice")
-        values[key] = value
-    return values
+    return statements(text)
 
 
 class Scope:
@@ -291,7 +217,12 @@ class FileCheck:
                     self.instance(statement, words)
                 elif keyword[0] == "v":
                     self.source(statement)
-                elif not keyword[0].isalpha():
+                elif keyword[0] in PASSIVE_ELEMENTS:
+                    pass
+                elif keyword[0].isalpha():
+                    described = f" ({UNJUDGED_ELEMENTS[keyword[0]]})" if keyword[0] in UNJUDGED_ELEMENTS else ""
+                    raise Unreadable(f"{words[0]}: element {keyword[0].upper()}{described} is not judged")
+                else:
                     raise Unreadable(f"cannot read line starting {words[0]!r}")
             except Unreadable as error:
                 self.refuse(statement.line, str(error))
@@ -316,7 +247,7 @@ class FileCheck:
         terminals = words[1:split - 1]
         parameters = words[split:]
 
-        if model in MIN_LENGTH:
+        if model in MOS_MODELS:
             if len(terminals) != 4:
                 raise Unreadable(f"{words[0]}: {model} needs four terminals, has {len(terminals)}")
             self.device(statement, words[0], model, parameters)
@@ -331,7 +262,7 @@ class FileCheck:
     def device(self, statement, name, model, parameters):
         self.devices += 1
         model = model.lower()
-        if model not in MIN_LENGTH:
+        if model not in MOS_MODELS:
             raise Unreadable(f"{name}: model {model} is not sg13_hv_nmos or sg13_hv_pmos")
 
         sizes = assignments(parameters)
@@ -344,11 +275,11 @@ class FileCheck:
 
         if "l" not in values:
             raise Unreadable(f"{name}: {model} without l (the model default is below the rated length)")
-        minimum = MIN_LENGTH[model]
+        rated = HV.rated_length(MOS_MODELS[model])
         for _, length in values["l"]:
-            if length < minimum * (1 - 1e-9):
+            if length < rated * 1e-6 * (1 - 1e-9):
                 self.refuse(statement.line, f"{name}: {model} l={sizes['l']} is under the rated "
-                            f"{minimum * 1e6:.2f} um for 3.3 V")
+                            f"{rated:.2f} um for 3.3 V")
             elif length > LENGTH_PLAUSIBLE:
                 self.refuse(statement.line, f"{name}: l={sizes['l']} reads as {length:g} m; unit missing?")
 
@@ -415,7 +346,7 @@ class FileCheck:
 
     def control(self, statement, words):
         # a control script can change what the deck states, and the check cannot follow
-        # its variables; changing resistors, capacitors and current sources is left free
+        # its variables, so only changes to resistors, capacitors and current sources pass
         command = words[0].lower()
         if command in ("alterparam", "altermod"):
             raise Unreadable(f"{command} in a control block is not judged")
@@ -443,11 +374,10 @@ def judge(paths, corners=()):
     subcircuits = set()
     for path in paths:
         try:
-            body, broken = statements(path)
+            body = read_deck(path)
         except Unreadable as error:
-            findings.append(Finding(str(path), 0, str(error)))
+            findings.append(Finding(str(path), error.line, str(error)))
             continue
-        findings += broken
         if not body:
             findings.append(Finding(str(path), 0, "no statements"))
         bodies[str(path)] = body

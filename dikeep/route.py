@@ -21,7 +21,7 @@ class Routed:
     metal2: dict = field(default_factory=dict)
     vias: dict = field(default_factory=dict)
     contacts: dict = field(default_factory=dict)
-    access: list = field(default_factory=list)
+    access: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -50,9 +50,8 @@ def pad_conflict(dx, dy, first, second, space):
     return math.hypot(gap_x, gap_y) < space - 1e-9
 
 
+# each net gets one trunk track, an access row inside a device row or a gap row on Metal1 or Metal2
 class Router:
-    """Each net gets one trunk track: an access row inside a device row, or a row of the gap on Metal1 or Metal2."""
-
     def __init__(self, plan, template=HV):
         self.plan, self.template = plan, template
         self.owner, self.near = {}, {}
@@ -249,13 +248,12 @@ class Router:
                 dx, dy = abs(self.x(a[0]) - self.x(b[0])), abs(self.y(a[1]) - self.y(b[1]))
                 if pad_conflict(dx, dy, self.pad_size(kind_a), self.pad_size(kind_b), self.template.metal1_space):
                     return True
-        via2 = self.template.via1 + 2 * self.template.metal2_endcap
         for mine, theirs in ((first, second), (second, first)):
             for (i, k) in mine.vias:
                 for other in ((i + 1, k), (i - 1, k), (i, k + 1), (i, k - 1)):
                     if other in theirs.metal2 and 0 <= other[0] < len(self.plan.xs):
                         dx, dy = abs(self.x(other[0]) - self.x(i)), abs(self.y(other[1]) - self.y(k))
-                        if pad_conflict(dx, dy, via2, self.template.metal2_width, self.template.metal2_space):
+                        if pad_conflict(dx, dy, self.template.via_metal2_length, self.template.metal2_width, self.template.metal2_space):
                             return True
         for index, (column, row) in first.contacts.items():
             for other_index, (other_column, other_row) in second.contacts.items():
@@ -300,7 +298,7 @@ class Router:
                     routed.metal2[net] = sorted(option.edges2)
                     routed.vias[net] = sorted(option.vias)
                     routed.contacts.update(option.contacts)
-                    routed.access += sorted(option.access)
+                    routed.access[net] = sorted(option.access)
                     lonely = option.metal1 - {node for edge in option.edges1 for node in edge}
                     routed.metal1[net] += [(node, node) for node in sorted(lonely)]
         return routed

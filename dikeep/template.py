@@ -73,6 +73,11 @@ class Template:
     metal2_endcap: float = 0.05
     side_keepout: float = 0.115
 
+    # minimum areas, in um2
+    metal1_area: float = 0.09
+    metal2_area: float = 0.144
+    poly_area: float = 0.09
+
     # routing grid rows, clear of both rails
     first_track: int = 2
     last_track: int = 16
@@ -80,6 +85,8 @@ class Template:
     # tap policy
     tap_width_sites: int = 2
     tap_distance: float = 40.0
+    # the tap cell's tie columns keep this distance from its side edges
+    tap_inset: float = 0.20
 
     @property
     def strip_psd_half(self):
@@ -106,6 +113,10 @@ class Template:
         return self.via1 + 2 * self.via1_metal1_endcap
 
     @property
+    def via_metal2_length(self):
+        return self.via1 + 2 * self.metal2_endcap
+
+    @property
     def contact_pad(self):
         return self.contact + 2 * self.metal1_endcap
 
@@ -122,6 +133,9 @@ class Template:
 
     def tracks(self):
         return list(range(self.first_track, self.last_track + 1))
+
+    def rated_length(self, kind):
+        return self.nmos_length_min if kind == "n" else self.pmos_length_min
 
     def snap_width(self, width):
         sites = -(-round(width * 1000) // round(self.site_width * 1000))

@@ -3,7 +3,7 @@ Cells
 
 Every cell is drawn in the row template of the library, 7.56 um high on the 0.48 um site ``dikeep_hv_site``, with sg13_hv_nmos and sg13_hv_pmos devices on thick oxide and a 3.3 V supply. The OR cells are footed domino gates with drive strength 1. Their output inverter is MOP 3.00/0.50 um and MON 1.00/0.60 um, and in FVCDK-SS MON discharges through MISO and the footer.
 
-The widths are the SIZE lines of the committed LEF files. The areas are signoff's lvs figure (``CELL.area_um2``) from the signoff run of this change, and each equals the LEF width times 7.56 um.
+The widths are the SIZE lines of the committed LEF files. The areas are signoff's lvs figure (``CELL.area_um2``) from ``signoff run signoff/dikeep.toml`` on a clean clone of commit f13963a, and each equals the LEF width times 7.56 um. The LEF files have not changed since that commit.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The widths are the SIZE lines of the committed LEF files. The areas are signoff'
      - 3.84 x 7.56
      - 29.03
 
-The other cells of the first release are not drawn yet. The OR16 FVCDK-SS cell has a schematic and a trial recipe but does not route yet (``test_or16_fvcdkss_routes``, a listed miss).
+The other cells of the first release are not drawn yet. The OR16 FVCDK-SS cell has a schematic and a trial recipe under ``tests/cases/trials`` but does not route yet (``test_or16_fvcdkss_routes``, a listed miss).
 
 Ports
 -----

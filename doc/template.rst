@@ -84,7 +84,7 @@ Devices
 
 The nmos row starts at 0.58 and the pmos row ends at 6.98, so the space between them is the routing gap. Devices carry the rated gate lengths (0.60 nmos, 0.50 pmos, from the SG13G2 Process Specification, sections 2.4 and 2.5). A finger holds at most 1.70 (nmos) or 3.40 (pmos), and a wider device is folded into equal fingers. A recipe can fold further to widen the gap.
 
-Devices keep their own pitch and only the cell width is on the site grid. A gate column is as wide as its longest finger, a contacted diffusion is 0.38 wide (Cnt.f twice plus the contact), so two nmos gates that share a contacted diffusion are 0.98 apart. Where a row breaks its diffusion the slot is 0.89 wide (two diffusion ends of 0.34 and Act.b). The generator test ``test_device_pitch`` holds this.
+Devices keep their own pitch and only the cell width is on the site grid. A gate column is as wide as its longest finger, a contacted diffusion is 0.38 wide (Cnt.f twice plus the contact), so two nmos gates that share a contacted diffusion are 0.98 apart. Where a row breaks its diffusion the slot is 0.89 wide (two diffusion ends of 0.34 and Act.b). The generator tests ``test_nmos_pitch_over_shared_diffusion`` and ``test_pmos_keeps_column_pitch`` hold this.
 
 Diffusion contacts of signal nets stop 0.31 short of track 2 (nmos) and track 16 (pmos). Those two tracks are access rows. A net that runs on an access row contacts each of its diffusions there, so a dynamic footer net can run under the row while the evaluation net runs in the gap, both on Metal1.
 
@@ -110,7 +110,7 @@ The height of 7.56 was tried with two cells placed and routed by the generator.
      - Result
    * - ``dikeep_or16_gpk_1`` (16 inputs, footer and output device folded in two)
      - placed and routed, 20.64 wide, seven routing rows (5 to 11) between the device rows. Clean in signoff's drc, abutment, lvs, pex and lef checks (signoff run of commit 2e3c654).
-   * - ``dikeep_latch_trial`` (static D latch, ``tests/cases``)
+   * - ``dikeep_latch_trial`` (static D latch, ``tests/cases/trials``)
      - not routed. The router gives each net one trunk track, and the latch's cross-coupled storage nets and its complementary clock gates cross each other in every order, with the storage nets held to Metal1. This fails with or without the dynamic marking, so it is a limit of the router, not of the height.
 
 The OR16 trial shows that the height holds the widest domino cell of the first release. The latch trial is a listed miss (``test_latch_trial_routes`` in ``tests/test_trial.py``), and the height is not fixed until a latch routes in it. The pending row ``brief:view:template`` stays open for this reason.

@@ -1,11 +1,13 @@
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from dikeep import build, geometry, place, route, schematic
+from dikeep import build, geometry, lef, place, route, schematic
 from dikeep.template import HV
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +17,8 @@ OR8 = "dikeep_or8_gpk_1"
 OR2 = "dikeep_or2_gpk_1"
 
 
-def run_build(out, *names):
-    command = [sys.executable, "-m", "dikeep.build", "--out", str(out), "--folder", str(CASES), *names]
+def run_build(out, *names, folder=CASES):
+    command = [sys.executable, "-m", "dikeep.build", "--out", str(out), "--folder", str(folder), *names]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -67,8 +69,8 @@ def test_routing_work_too_small():
 # recipe against schematic
 
 @pytest.mark.parametrize("name, words", [
-    ("dikeep_net_unknown", "recipe net NOPE is not in the schematic"),
-    ("dikeep_pin_unknown", "recipe pin B is not a port of the schematic"),
+    ("dikeep_net_unknown", 'dynamic = ["NOPE"]: NOPE is not a net of the schematic'),
+    ("dikeep_pin_unknown", '[pins] B = "input": B is not a port of the schematic'),
     ("dikeep_pin_missing", "schematic port Y is missing from the recipe"),
 ])
 def test_recipe_refused(name, words):
@@ -96,6 +98,43 @@ def test_schematic_refused(name, words):
 def test_rated_lengths_pass():
     cell = schematic.load("dikeep_inv_rated", CASES)
     assert {device.name: device.length for device in cell.devices} == {"XMP": 0.50, "XMN": 0.60}
+
+
+# recipe cases, each loaded beside its schematic in a folder of its own
+
+def recipe_cases(file):
+    cases = tomllib.loads((CASES / file).read_text())["case"]
+    return [pytest.param(case, id=case["name"]) for case in cases]
+
+
+def load_case(case, folder):
+    text = case.get("schematic", (CASES / "dikeep_inv_rated.sp").read_text())
+    name = re.search(r"^\.subckt (\S+)", text, re.M).group(1)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.toml").write_text(case["recipe"])
+    return schematic.load(name, folder)
+
+
+def check_case(case, folder):
+    if "error" in case:
+        with pytest.raises(schematic.SchematicError) as failure:
+            load_case(case, folder)
+        assert str(failure.value).endswith(case["error"])
+        return
+    cell = load_case(case, folder)
+    widths = {device.name: device.width for device in cell.devices}
+    for device, width in case.get("widths", {}).items():
+        assert widths[device] == pytest.approx(width)
+
+
+@pytest.mark.parametrize("case", recipe_cases("names_unknown.toml"))
+def test_recipe_names_unknown(case, tmp_path):
+    check_case(case, tmp_path)
+
+
+@pytest.mark.parametrize("case", recipe_cases("values_checked.toml"))
+def test_recipe_values_checked(case, tmp_path):
+    check_case(case, tmp_path)
 
 
 # device pitch
@@ -183,17 +222,66 @@ def test_failed_build_leaves_no_view(tmp_path, name, reason):
         assert not view.exists()
 
 
+# library folders
+
+def library_folder(folder, *names):
+    folder.mkdir()
+    for name in names:
+        for suffix in (".sp", ".toml"):
+            shutil.copy(CELLS / f"{name}{suffix}", folder)
+    return folder
+
+
+def test_failing_cell_leaves_others_built(tmp_path):
+    folder = library_folder(tmp_path / "cells", "dikeep_fill_1", "dikeep_fill_2")
+    text = (CASES / "dikeep_inv_rated.sp").read_text()
+    (folder / "dikeep_bad_fold.sp").write_text(text.replace("dikeep_inv_rated", "dikeep_bad_fold"))
+    (folder / "dikeep_bad_fold.toml").write_text('pins = { A = "input", Y = "output" }\nfold = { XMN = 0 }\n')
+    result = run_build(tmp_path / "out", folder=folder)
+    assert result.returncode == 1
+    assert f"build: dikeep_bad_fold: {folder / 'dikeep_bad_fold'}: [fold] XMN = 0: must be a width of 0.3u to 1.7u" in result.stderr.splitlines()
+    for name in ("dikeep_fill_1", "dikeep_fill_2"):
+        assert all(view.exists() for view in views(tmp_path / "out", name))
+
+
+def test_crash_leaves_others_built(tmp_path, monkeypatch, capsys):
+    filler = build.draw.filler
+
+    def crash(name, *arguments):
+        if name == "dikeep_fill_1":
+            raise ZeroDivisionError("division by zero")
+        return filler(name, *arguments)
+
+    monkeypatch.setattr(build.draw, "filler", crash)
+    assert build.main(["--out", str(tmp_path), "--folder", str(CELLS), "dikeep_fill_1", "dikeep_fill_2"]) == 1
+    assert "build: dikeep_fill_1: ZeroDivisionError: division by zero" in capsys.readouterr().err.splitlines()
+    assert not any(view.exists() for view in views(tmp_path, "dikeep_fill_1"))
+    assert all(view.exists() for view in views(tmp_path, "dikeep_fill_2"))
+
+
+@pytest.mark.parametrize("orphan, words", [
+    ("dikeep_fill_2.sp", "dikeep_fill_2.toml: no such recipe"),
+    ("dikeep_fill_2.toml", "dikeep_fill_2.sp: no such schematic"),
+])
+def test_half_cell_refused(tmp_path, orphan, words):
+    folder = library_folder(tmp_path / "cells", "dikeep_fill_1")
+    shutil.copy(CELLS / orphan, folder)
+    result = run_build(tmp_path / "out", folder=folder)
+    assert result.returncode == 1
+    assert f"build: dikeep_fill_2: {folder / words}" in result.stderr.splitlines()
+    assert all(view.exists() for view in views(tmp_path / "out", "dikeep_fill_1"))
+
+
 # abstract
 
 def test_lef_site_and_size(or2_lef):
-    lines = [line.strip() for line in or2_lef.splitlines()]
-    assert f"SITE {HV.site} ;" in lines
-    assert HV.site == "dikeep_hv_site"
-    size = [line for line in lines if line.startswith("SIZE ")]
+    site, site_width, site_height = re.search(r"^SITE (\S+)\n.*^  SIZE (\S+) BY (\S+) ;", lef.site(), re.M | re.S).groups()
+    assert re.findall(r"^  SITE (\S+) ;", or2_lef, re.M) == [site]
+    size = re.findall(r"^  SIZE (\S+) BY (\S+) ;", or2_lef, re.M)
     assert len(size) == 1
-    width, height = re.fullmatch(r"SIZE (\S+) BY (\S+) ;", size[0]).groups()
-    assert height == "7.56"
-    sites = float(width) / HV.site_width
+    width, height = size[0]
+    assert height == site_height == "7.56"
+    sites = float(width) / float(site_width)
     assert sites == pytest.approx(round(sites), abs=1e-9)
 
 

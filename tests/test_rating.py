@@ -1,11 +1,14 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from dikeep import rating
+from dikeep import rating, schematic
+from dikeep.template import HV
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rating"
+GENERATOR_CASES = ROOT / "tests" / "cases" / "generator"
 RATED = [{"name": "tt", "vdd": 3.3}, {"name": "ss", "vdd": 3.0}]
 
 
@@ -13,7 +16,7 @@ def findings(name, corners=RATED):
     return rating.check([CASES / name], corners=corners)
 
 
-@pytest.mark.parametrize("name", ["length_rated.sp", "supply_rated.sp", "supply_corner.sp"])
+@pytest.mark.parametrize("name", ["length_rated.sp", "length_unit_letters.sp", "supply_rated.sp", "supply_corner.sp"])
 def test_rated_passes(name):
     assert findings(name) == []
 
@@ -25,6 +28,7 @@ def test_rated_passes(name):
     ("length_param.sp", 4, "l=lshort is under"),
     ("length_no_unit.sp", 2, "unit missing"),
     ("continuation.sp", 2, "l=0.59u is under"),
+    ("continuation_orphan.sp", 2, "continuation line with nothing to continue"),
     ("supply_over.sp", 2, "3.31 V is above 3.3 V"),
     ("supply_pulse_over.sp", 2, "3.31 V is above 3.3 V"),
     ("supply_param_over.sp", 3, "3.31 V is above 3.3 V"),
@@ -35,6 +39,10 @@ def test_rated_passes(name):
     ("garbled_terminals.sp", 2, "needs four terminals"),
     ("garbled_size.sp", 2, "unknown parameter abc"),
     ("unit_unknown.sp", 2, "unknown unit suffix"),
+    ("element_b.sp", 2, "Bvdd: element B (behavioural source) is not judged"),
+    ("element_e.sp", 3, "Evdd: element E (voltage-controlled voltage source) is not judged"),
+    ("element_h.sp", 3, "Hvdd: element H (current-controlled voltage source) is not judged"),
+    ("element_d.sp", 3, "DCLAMP: element D is not judged"),
 ])
 def test_refused(name, line, words):
     result = findings(name)
@@ -77,5 +85,35 @@ def test_command_line(capsys):
 def test_library_schematics():
     schematics = sorted(ROOT.glob("cells/*.sp"))
     assert schematics, f"no schematics under {ROOT / 'cells'}, so nothing was rated"
+    trials = sorted(ROOT.glob("tests/cases/trials/*.sp"))
+    assert {"dikeep_latch_trial", "dikeep_or16_fvcdkss_1"} <= {path.stem for path in trials}, trials
+    schematics += trials
     corners = rating.read_corners(ROOT / "signoff" / "dikeep.limits.toml")
     assert rating.check(schematics, corners=corners) == []
+
+
+# one reader and one statement of the rated lengths
+
+def test_generator_reads_as_rating():
+    path = GENERATOR_CASES / "dikeep_inv_spaced.sp"
+    cell = schematic.load("dikeep_inv_spaced", GENERATOR_CASES)
+    assert {device.name: (device.width, device.length) for device in cell.devices} == {"XMP": (1.0, 0.5), "XMN": (0.6, 0.6)}
+    assert rating.check([path]) == []
+
+
+def test_rated_lengths_from_template(monkeypatch):
+    longer = dataclasses.replace(HV, nmos_length_min=0.65)
+    for module in (schematic, rating):
+        monkeypatch.setattr(module, "HV", longer, raising=False)
+    assert [finding.line for finding in findings("length_rated.sp")] == [3, 5]
+    with pytest.raises(schematic.SchematicError, match=r"XMN l=0.6u is under the rated 0.65u"):
+        schematic.load("dikeep_inv_rated", GENERATOR_CASES)
+
+
+# passives and current sources are taken as written, so a node that a current source lifts
+# through a resistor is not judged
+@pytest.mark.xfail(strict=True, reason="listed miss: a current source into a resistor drives a node above 3.3 V and the check does not solve for node voltages")
+def test_current_into_resistor_refused():
+    result = findings("current_into_resistor.sp")
+    assert len(result) == 1, result
+    assert "above 3.3 V" in result[0].message

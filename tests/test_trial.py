@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -7,6 +6,7 @@ from dikeep import build, route
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+TRIALS = CASES / "trials"
 
 
 def test_or16_trial_routes(tmp_path):
@@ -18,16 +18,15 @@ def test_or16_trial_routes(tmp_path):
 @pytest.mark.xfail(raises=route.RoutingError, strict=True,
                    reason="listed miss: one trunk a net cannot route the latch's cross-coupled storage and clock nets")
 def test_latch_trial_routes(tmp_path):
-    build.write("dikeep_latch_trial", out=tmp_path, folder=CASES)
+    build.write("dikeep_latch_trial", out=tmp_path, folder=TRIALS)
 
 
 @pytest.mark.xfail(raises=route.RoutingError, strict=True,
-                   reason="listed miss: the OR16 FVCDK-SS output net, held to Metal1, finds no track")
+                   reason="listed miss: track assignment is proved infeasible, with or without OUT marked dynamic: "
+                          "with its placement, OUT's n and p diffusions share one column, and a Metal1 connection "
+                          "between them walls DYN off from the gate column of MOP and MON, so no Metal1 route exists")
 def test_or16_fvcdkss_routes(tmp_path):
-    name = "dikeep_or16_fvcdkss_1"
-    shutil.copy(ROOT / "cells" / f"{name}.sp", tmp_path)
-    shutil.copy(CASES / "trials" / f"{name}.toml", tmp_path)
-    build.write(name, out=tmp_path / "build", folder=tmp_path)
+    build.write("dikeep_or16_fvcdkss_1", out=tmp_path, folder=TRIALS)
 
 
 @pytest.mark.xfail(raises=route.RoutingError, strict=True,

@@ -1,6 +1,6 @@
 * latch trial, q follows d while clk is low and holds while clk is high
 .lib cornerMOShv.lib @CORNER@
-.include @CELLS@/../tests/cases/dikeep_latch_trial.sp
+.include @CELLS@/dikeep_latch_trial.sp
 .temp @TEMP@
 
 * supply and stimuli

@@ -1,0 +1,3 @@
+[pins]
+A = "input"
+Y = "output"

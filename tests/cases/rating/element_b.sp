@@ -1,0 +1,2 @@
+* a behavioural supply above the rating
+Bvdd vdd 0 V=3.6

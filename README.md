@@ -4,9 +4,22 @@ dikeep is a generator and library of hardened footed-domino cells for the IHP SG
 
 Every cell starts from a hand-written schematic (`cells/NAME.sp`) and a short recipe (`cells/NAME.toml`). The generator folds wide devices, places the fingers with OR-Tools CP-SAT, assigns every net a routing track with CP-SAT, and writes the layout with klayout.db and the LEF abstract from the drawn geometry. The schematic is never derived from the layout.
 
+## Prerequisites
+
+The project is built on a machine that already holds the EDA tools and the kit. It installs none of them itself.
+
+| Prerequisite | Found through |
+|---|---|
+| IHP SG13G2 kit (ihp-sg13g2) | `PDK_ROOT`, the folder that holds `ihp-sg13g2` |
+| `signoff` | `PATH` |
+| Magic, netgen, KLayout, ngspice | `PATH`, and run by `signoff` |
+| Python 3.11 with `venv`, GNU make | `PATH` (`.ci/run` installs make with apt where it is missing) |
+
+`.ci/run` stops with a message naming the first prerequisite that it does not find.
+
 ## Set-up and use
 
-On a fresh machine of the project's kind, two commands do all the set-up, build every view and run every test:
+With the prerequisites in place, two commands do all the set-up, build every view and run every test:
 
 ```
 make
@@ -28,7 +41,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | pytest | unit tests |
 | Magic, netgen, KLayout, ngspice | run by `signoff`, Magic extraction through `signoff extract` |
 
-numpy is named in the requirements but no project module imports it yet, so it is not installed. It comes with the characterisation.
+The project's requirements also name numpy. No project module imports it yet, so it is not installed, and it will come with the characterisation.
 
 ## Folders
 
@@ -39,7 +52,7 @@ numpy is named in the requirements but no project module imports it yet, so it i
 | `lef/` | committed LEF abstracts, written by `dikeep.build` |
 | `signoff/` | sign-off configuration, locked specification, pending list |
 | `study/` | schematic sizing runs and circuit studies |
-| `tests/` | unit tests, `tests/cases` (the project's own inputs), `tests/fixtures` (files from elsewhere) |
+| `tests/` | unit tests and `tests/cases`, the project's own test inputs, with the trial cells under `tests/cases/trials` |
 | `doc/` | row template, cells, CI times, design review |
 | `build/` | GDS, extracted netlists and sign-off runs, never committed |
 
