@@ -3,11 +3,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SOURCES := $(wildcard cells/*.sp cells/*.toml dikeep/*.py)
 STAMP := build/.layouts
+EXTRACTED := build/.extracted
+CHARACTERISED := build/.characterised
+VIEWS := build/.views
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv layouts views test unit signoff clean
+.PHONY: all venv layouts extract characterise views test unit signoff clean
 
-all: $(STAMP)
+all: $(VIEWS)
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,14 +26,35 @@ $(STAMP): $(PY) $(SOURCES)
 
 layouts: $(STAMP)
 
-views: $(STAMP)
-	mkdir -p lef
+$(EXTRACTED): $(STAMP)
+	@$(call TIMED,signoff extract signoff/dikeep.toml,extraction)
+	touch $(EXTRACTED)
+
+extract: $(EXTRACTED)
+
+$(CHARACTERISED): $(EXTRACTED)
+	@$(call TIMED,$(PY) -m dikeep.characterise --out build/char,characterisation)
+	touch $(CHARACTERISED)
+
+characterise: $(CHARACTERISED)
+
+# verilog delays come from the typical corner's liberty
+$(VIEWS): $(CHARACTERISED)
+	rm -rf build/lib build/verilog
+	$(PY) -m dikeep.liberty --char build/char --lef build/lef --out build/lib
+	$(PY) -m dikeep.verilog --lib build/lib/dikeep_hv_tt_3v30_25c.lib --out build/verilog
+	touch $(VIEWS)
+
+views: $(VIEWS)
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 unit: $(PY)
 	@$(call TIMED,$(PY) -m pytest -q tests,unit tests)
 
-signoff: $(STAMP)
+signoff: $(VIEWS)
 	@$(call TIMED,signoff run signoff/dikeep.toml,signoff)
 
 test: unit signoff

@@ -11,8 +11,10 @@ MOS_MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = ("input", "output", "inout")
 KINDS = ("logic", "tap", "fill")
-RECIPE_KEYS = {"kind", "pins", "dynamic", "width_sites", "fold", "work", "order"}
-LOGIC_KEYS = ("dynamic", "fold", "work", "order")
+RECIPE_KEYS = {"kind", "pins", "dynamic", "width_sites", "fold", "work", "order", "model"}
+LOGIC_KEYS = ("dynamic", "fold", "work", "order", "model")
+MODEL_KEYS = ("type", "clock", "logic")
+MODEL_TYPES = ("domino", "latch")
 WORK_KEYS = ("placement", "routing")
 ORDER_KEYS = ("bus", "alone", "spare_tracks", "spare_columns")
 
@@ -72,6 +74,7 @@ class Cell:
     fold: dict = field(default_factory=dict)
     work: dict = field(default_factory=dict)
     order: dict = field(default_factory=dict)
+    model: dict = field(default_factory=dict)
 
     def nets(self):
         found = {}
@@ -331,7 +334,31 @@ def take_recipe(cell, recipe, where):
         elif not whole(value) or value < 0:
             refuse(label, value, "must be a whole number, 0 or more")
 
-    cell.kind, cell.pins, cell.dynamic = kind, pins, dynamic
+    # logic model, for the characteriser and the Liberty and Verilog views
+    model = table("model")
+    if model:
+        for key in model:
+            if key not in MODEL_KEYS:
+                refuse(f"[model] {key}", model[key], f"not a key of [model] ({', '.join(MODEL_KEYS)})")
+        for key in MODEL_KEYS:
+            if not isinstance(model.get(key), str):
+                refuse(f"[model] {key}", model.get(key), "must be given as a string")
+        if model["type"] not in MODEL_TYPES:
+            refuse("[model] type", model["type"], f"must be {' or '.join(MODEL_TYPES)}")
+        if pins.get(model["clock"]) != "input":
+            refuse("[model] clock", model["clock"], "must be an input pin")
+        if sum(direction == "output" for direction in pins.values()) != 1:
+            refuse("[model] type", model["type"], "a clocked model needs exactly one output pin")
+        words = re.findall(r"[A-Za-z_]\w*", model["logic"])
+        if re.sub(r"[A-Za-z_]\w*|[\s()|&!]", "", model["logic"]):
+            refuse("[model] logic", model["logic"], "may hold only input pins, |, &, ! and parentheses")
+        for word in words:
+            if pins.get(word) != "input" or word == model["clock"]:
+                refuse("[model] logic", model["logic"], f"{word} is not a data input pin")
+        if not words:
+            refuse("[model] logic", model["logic"], "names no input")
+
+    cell.kind, cell.pins, cell.dynamic, cell.model = kind, pins, dynamic, model
     cell.width_sites = recipe.get("width_sites", 0)
     cell.fold, cell.work, cell.order = fold, work, order
 

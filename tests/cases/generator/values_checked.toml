@@ -319,3 +319,53 @@ recipe = '''
 pins = { A = "input", Y = "output" }
 '''
 error = 'XMN w=1.0u l=600000.0u in fingers of at most 1.7u spans 600000.38u of row, beyond the tap distance of 40.0u'
+
+# logic model
+
+[[case]]
+name = "model_type_unknown"
+recipe = '''
+pins = { A = "input", Y = "output" }
+model = { type = "static", clock = "A", logic = "A" }
+'''
+error = '[model] type = "static": must be domino or latch'
+
+[[case]]
+name = "model_clock_output"
+recipe = '''
+pins = { A = "input", Y = "output" }
+model = { type = "domino", clock = "Y", logic = "A" }
+'''
+error = '[model] clock = "Y": must be an input pin'
+
+[[case]]
+name = "model_logic_clock"
+recipe = '''
+pins = { A = "input", Y = "output" }
+model = { type = "domino", clock = "A", logic = "A" }
+'''
+error = '[model] logic = "A": A is not a data input pin'
+
+[[case]]
+name = "model_logic_garbled"
+recipe = '''
+pins = { A = "input", Y = "output" }
+model = { type = "domino", clock = "A", logic = "A + 1" }
+'''
+error = '[model] logic = "A + 1": may hold only input pins, |, &, ! and parentheses'
+
+[[case]]
+name = "model_key_unknown"
+recipe = '''
+pins = { A = "input", Y = "output" }
+model = { type = "domino", clock = "A", logic = "A", edge = "rise" }
+'''
+error = '[model] edge = "rise": not a key of [model] (type, clock, logic)'
+
+[[case]]
+name = "model_key_missing"
+recipe = '''
+pins = { A = "input", Y = "output" }
+model = { type = "latch", clock = "A" }
+'''
+error = '[model] logic = null: must be given as a string'

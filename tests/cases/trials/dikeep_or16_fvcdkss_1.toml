@@ -30,3 +30,8 @@ A13 = "input"
 A14 = "input"
 A15 = "input"
 OUT = "output"
+
+[model]
+type = "latch"
+clock = "CLK"
+logic = "A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15"

@@ -1,0 +1,580 @@
+import argparse
+import json
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dikeep import constraint, schematic, spice
+from dikeep.spice import SpiceError
+
+# Input slews in ns (20% to 80%), from a fast clock edge to the slowest output edge of
+# the library (latch OUT fall, 1.6 ns at ss and 64 fF). 1.2 ns is added because the
+# latch clock to OUT fall delay at small loads peaks near 0.7 ns of slew and drops
+# beyond it, which left 8.9% between 0.6 and 1.8 ns at ff.
+SLEWS = (0.05, 0.2, 0.6, 1.2, 1.8)
+
+# Loads in pF, from one input pin (about 2 fF) to more than 20 of them.
+LOADS = (0.002, 0.008, 0.024, 0.064)
+
+# grid point (slew, load) of the side-state search and the symmetry study
+PROBE = (1, 2)
+
+# Times in ns. SETTLE follows the measured edge and RECHARGE the latch clock's return,
+# and a run stops TAIL after the last copy ends.
+LEAD = 0.3
+SIDE_SLEW = 0.1
+GAP = 0.5
+SETTLE = 3.5
+PROBE_SETTLE = 2.5
+RECHARGE = 1.5
+WINDOW = 1.0
+TAIL = 0.1
+
+# Time steps of the arc runs and of the charge runs. A 10 ps step keeps every delay
+# within 1 ps of a 1 ps step, where 20 ps was up to 4 ps off.
+STEP = "10p"
+COARSE = "50p"
+
+# limits on every arc run, as shares of VDD
+DISTURBANCE = 0.1
+SETTLED = 0.02
+
+# an input within this share of A0 in delay and slew reuses the A0 tables
+SYMMETRY = 0.01
+
+DIGITS = 4
+
+
+class CharacteriseError(SpiceError):
+    pass
+
+
+def significant(value, digits=DIGITS):
+    return float(f"{value:.{digits}g}")
+
+
+def ramp(slew):
+    return slew / 0.6
+
+
+# cells
+
+@dataclass
+class Target:
+    cell: schematic.Cell
+    netlist: Path
+    ports: list
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    @property
+    def kind(self):
+        return self.cell.model["type"]
+
+    @property
+    def clock(self):
+        return self.cell.model["clock"]
+
+    @property
+    def output(self):
+        return next(pin for pin, direction in self.cell.pins.items() if direction == "output")
+
+    @property
+    def inputs(self):
+        pins = [port for port in self.ports if self.cell.pins.get(port) == "input"]
+        return [self.clock] + [pin for pin in pins if pin != self.clock]
+
+    @property
+    def data(self):
+        return self.inputs[1:]
+
+
+def subckt_ports(netlist, name):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no extracted netlist")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise CharacteriseError(f"{path}: no .subckt {name}")
+
+
+def target(cell, netlist):
+    if cell.model.get("type") not in ("domino", "latch"):
+        raise CharacteriseError(f"{cell.name}: no domino or latch model")
+    outputs = [pin for pin, direction in cell.pins.items() if direction == "output"]
+    if len(outputs) != 1:
+        raise CharacteriseError(f"{cell.name}: {len(outputs)} output pins, the characteriser needs one")
+    ports = subckt_ports(netlist, cell.name)
+    if ports != cell.ports:
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the schematic's {' '.join(cell.ports)}")
+    return Target(cell, Path(netlist).resolve(), ports)
+
+
+# decks
+
+@dataclass
+class Copy:
+    label: str
+    levels: dict
+    load: float = LOADS[0]
+    held: int = None
+    edges: list = field(default_factory=list)
+    measures: list = field(default_factory=list)
+    names: list = field(default_factory=list)
+
+    def net(self, name):
+        return f"{name.lower()}_{self.label}"
+
+    # a find measure prints its own name = value line, so the vector takes a prefix
+    def measure(self, key, text):
+        self.measures.append(f"meas tran m_{key}{self.label} {text}")
+        self.names.append(f"{key}{self.label}")
+
+    def let(self, key, expression):
+        self.measures.append(f"let m_{key}{self.label} = {expression}")
+        self.names.append(f"{key}{self.label}")
+
+
+@dataclass
+class Job:
+    target: Target
+    corner: spice.Corner
+    name: str
+    deck: str
+    names: list
+    read: object
+
+
+def pwl(initial, edges, vdd):
+    points = [(0.0, initial)]
+    for start, length, level in edges:
+        points += [(start, points[-1][1]), (start + length, level)]
+    return "pwl(" + " ".join(f"{when:.6g}n {level * vdd:.6g}" for when, level in points) + ")"
+
+
+def deck(title, target, corner, copies, stop=None, step=STEP):
+    """one copy of the cell per Copy, each with its own supply, sources and load; without a stop, a DC point"""
+
+    # Decks of many copies need up to about 700 Newton steps to their DC point. With the
+    # default of 100 ngspice falls back to gmin stepping and logs it as failed.
+    lines = [f"* {title}", spice.header(corner), ".option itl1=2000", f".include {target.netlist}", "Vhigh high 0 {vdd}"]
+    for copy in copies:
+        nets = {"VDD": copy.net("vdd"), "VSS": "0", target.output: copy.net("out")}
+        lines.append(f"V{copy.net('vdd')} {copy.net('vdd')} 0 {{vdd}}")
+        for pin in target.inputs:
+            edges = [(start, length, level) for moving, start, length, level in copy.edges if moving == pin]
+            if edges:
+                nets[pin] = copy.net(pin)
+                lines.append(f"V{copy.net(pin)} {copy.net(pin)} 0 {pwl(copy.levels[pin], edges, corner.vdd)}")
+            else:
+                nets[pin] = "high" if copy.levels[pin] else "0"
+        lines.append(f"X{copy.label} {' '.join(nets[port] for port in target.ports)} {target.name}")
+        lines.append(f"Cload{copy.label} {copy.net('out')} 0 {copy.load:g}p")
+        if copy.held is not None:
+            lines.append(f".{'ic' if stop else 'nodeset'} v({copy.net('out')})={copy.held * corner.vdd:g}")
+    lines += [".control", f"tran {step} {stop + TAIL:.6g}n" if stop else "op"]
+    lines += [measure for copy in copies for measure in copy.measures]
+    lines += [f'echo "{name} = $&m_{name}"' for copy in copies for name in copy.names]
+
+    # the last line shows that the output was not cut short
+    lines += ['echo "done = 1"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def build_job(target, corner, name, title, copies, read, stop=None, step=STEP):
+    text = deck(f"{target.name} {corner.name} {title}", target, corner, copies, stop, step)
+    return Job(target, corner, name, text, [figure for copy in copies for figure in copy.names] + ["done"], read)
+
+
+# arcs
+
+# The latch output starts at the other rail through .ic (held). Inputs in falling drop
+# in precharge before the clock edge, and with cycle the clock returns after the edge.
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    rises: bool
+    high: tuple = ()
+    clock_high: bool = False
+    held: int = None
+    falling: tuple = ()
+    cycle: bool = False
+
+    def levels(self, target):
+        levels = {pin: int(pin in self.high) for pin in target.data}
+        levels[target.clock] = int(self.clock_high)
+        return levels
+
+    def side(self, target):
+        clock = int(self.clock_high)
+        if self.related == target.clock:
+            words = [f"{target.clock}={clock}->{1 - clock}"]
+        else:
+            words = [f"{target.clock}={clock}", f"{self.related}=0->1"]
+        if self.held is not None:
+            words.append(f"{target.output}={self.held} held")
+        named = [pin for pin in target.data if pin in self.high and pin != self.related]
+        words += [f"{pin}=1->0" if pin in self.falling else f"{pin}=1" for pin in named]
+        if len(named) + (self.related != target.clock) < len(target.data):
+            words.append("others 0")
+        return " ".join(words)
+
+
+@dataclass(frozen=True)
+class Span:
+    start: float
+    end: float
+    load: float
+
+
+def arc_copy(label, target, corner, arc, slew, load, settle=SETTLE):
+    copy = Copy(label, arc.levels(target), load=load, held=arc.held)
+    start = LEAD
+    if arc.falling:
+        copy.edges += [(pin, LEAD, ramp(SIDE_SLEW), 0) for pin in arc.falling]
+        start += ramp(SIDE_SLEW) + GAP
+    level = 1 - int(arc.clock_high) if arc.related == target.clock else 1
+    copy.edges.append((arc.related, start, ramp(slew), level))
+    end = start + ramp(slew) + settle
+
+    # the latch clock returns low, so its energy holds the recharge of DYN
+    if arc.cycle:
+        copy.edges.append((arc.related, end, ramp(slew), 1 - level))
+        end += ramp(slew) + RECHARGE
+
+    vdd = corner.vdd
+    pin, out, supply = f"v({copy.net(arc.related)})", f"v({copy.net('out')})", f"i(v{copy.net('vdd')})"
+    inward, outward = ("rise" if level else "fall"), ("rise" if arc.rises else "fall")
+    first, second = (0.2 * vdd, 0.8 * vdd) if arc.rises else (0.8 * vdd, 0.2 * vdd)
+    after = f"td={start:.6g}n"
+    copy.measure("d", f"trig {pin} val={vdd / 2:g} {inward}=1 {after} targ {out} val={vdd / 2:g} {outward}=1 {after}")
+    copy.measure("t", f"trig {out} val={first:g} {outward}=1 {after} targ {out} val={second:g} {outward}=1 {after}")
+    copy.measure("q", f"integ {supply} from={start:.6g}n to={end:.6g}n")
+    copy.measure("l", f"avg {supply} from=0 to={LEAD:.6g}n")
+    copy.measure("b", f"find {out} at={start:.6g}n")
+    copy.measure("a", f"find {out} at={end:.6g}n")
+    return copy, Span(start, end, load)
+
+
+def judge(figures, label, arc, corner, span, where):
+    """delay, transition and energy of one arc run, refused where a limit is passed"""
+    vdd = corner.vdd
+    delay, transition = figures[f"d{label}"], figures[f"t{label}"]
+    before, after = figures[f"b{label}"], figures[f"a{label}"]
+    initial, final = (0.0, vdd) if arc.rises else (vdd, 0.0)
+    if abs(before - initial) > DISTURBANCE * vdd:
+        raise CharacteriseError(f"{where}: OUT at {before / vdd:.3f} of VDD before the edge, "
+                                f"more than {DISTURBANCE} from its rail")
+    if abs(after - final) > SETTLED * vdd:
+        raise CharacteriseError(f"{where}: OUT at {after / vdd:.3f} of VDD at the end, not settled within {SETTLED}")
+    if delay <= 0 or transition <= 0:
+        raise CharacteriseError(f"{where}: delay {delay:.4g} s and transition {transition:.4g} s must be positive")
+    if transition * 1e9 > SLEWS[-1]:
+        raise CharacteriseError(f"{where}: output transition {transition * 1e9:.4g} ns is beyond the "
+                                f"largest slew of the grid, {SLEWS[-1]} ns")
+
+    # supply energy less leakage, and less the load's charge where the supply gives it
+    leakage = -figures[f"l{label}"] * vdd * (span.end - span.start) * 1e-9
+    energy = -figures[f"q{label}"] * vdd - leakage
+    if arc.rises:
+        energy -= span.load * 1e-12 * vdd ** 2
+    return delay * 1e9, transition * 1e9, energy * 1e12
+
+
+def table_job(target, corner, arc, name):
+    copies, spans = [], {}
+    for row, slew in enumerate(SLEWS):
+        for column, load in enumerate(LOADS):
+            copy, spans[row, column] = arc_copy(f"{row}_{column}", target, corner, arc, slew, load)
+            copies.append(copy)
+    edge = "rise" if arc.rises else "fall"
+
+    def read(figures):
+        found = {(row, column): judge(figures, f"{row}_{column}", arc, corner, span,
+                                      f"{target.name} {corner.name} {name} at {SLEWS[row]} ns, {LOADS[column]} pF")
+                 for (row, column), span in spans.items()}
+        return {key: [[significant(found[row, column][index]) for column in range(len(LOADS))]
+                      for row in range(len(SLEWS))]
+                for index, key in enumerate((f"cell_{edge}", f"{edge}_transition", f"{edge}_power"))}
+
+    stop = max(span.end for span in spans.values())
+    return build_job(target, corner, name, f"{name}, {arc.side(target)}", copies, read, stop)
+
+
+# side states
+
+# Every input high is a legal state before a domino clock fall and the slowest by about
+# 4%, although signoff's own search stops at all inputs but one high.
+def candidates(data, edge):
+    """each input high alone, and for a fall also each input low with the rest high, and all high"""
+    found = [(pin,) for pin in data]
+    if edge == "fall" and len(data) > 2:
+        found += [tuple(other for other in data if other != pin) for pin in data]
+        found.append(tuple(data))
+    return found
+
+
+def slowest(states, delays):
+    return states[max(range(len(states)), key=lambda index: delays[index])]
+
+
+def clock_arc(target, edge, high):
+    if target.kind == "domino":
+        return Arc(target.clock, edge == "rise", high, clock_high=edge == "fall")
+    if edge == "rise":
+        return Arc(target.clock, True, high, held=0, cycle=True)
+    return Arc(target.clock, False, high, held=1, falling=high)
+
+
+def data_arc(pin):
+    return Arc(pin, True, clock_high=True)
+
+
+def probe_job(target, corner, name, arcs, pick):
+    """every arc once at the probe point, with pick(delays and transitions) as the result"""
+    slew, load = SLEWS[PROBE[0]], LOADS[PROBE[1]]
+    runs = [(arc,) + arc_copy(f"p{index}", target, corner, arc, slew, load, PROBE_SETTLE) for index, arc in enumerate(arcs)]
+
+    def read(figures):
+        where = f"{target.name} {corner.name} {name}"
+        return pick([judge(figures, copy.label, arc, corner, span, f"{where}, {arc.side(target)}")[:2]
+                     for arc, copy, span in runs])
+
+    stop = max(span.end for _, _, span in runs)
+    return build_job(target, corner, name, f"{name} at {slew} ns, {load} pF", [copy for _, copy, _ in runs], read, stop)
+
+
+def search_job(target, corner, edge):
+    states = candidates(target.data, edge)
+    arcs = [clock_arc(target, edge, state) for state in states]
+    return probe_job(target, corner, f"search_{edge}", arcs, lambda found: slowest(states, [delay for delay, _ in found]))
+
+
+def deviations(values):
+    """share by which each input's delay or transition differs from the first input's"""
+    delay, transition = values[0]
+    return [max(abs(value[0] - delay) / delay, abs(value[1] - transition) / transition) for value in values]
+
+
+def symmetric(spread):
+    return max(spread) <= SYMMETRY
+
+
+def symmetry_job(target, corner):
+    arcs = [data_arc(pin) for pin in target.data]
+    return probe_job(target, corner, "symmetry", arcs, lambda found: (found, deviations(found)))
+
+
+# capacitance and leakage
+
+def capacitance_job(target, corner):
+    copies = []
+    for index, pin in enumerate(target.inputs):
+        other = target.data[0] if pin == target.clock else target.clock
+        copy = Copy(f"c{index}", {name: 0 for name in target.inputs}, held=0 if target.kind == "latch" else None)
+        times = [LEAD + step * WINDOW for step in range(5)]
+        for moment, (moving, level) in zip(times, [(pin, 1), (pin, 0), (other, 1), (pin, 1), (pin, 0)]):
+            copy.edges.append((moving, moment, ramp(SIDE_SLEW), level))
+        for step, moment in enumerate(times[:2] + times[3:]):
+            copy.measure(f"q{step}_", f"integ i(v{copy.net(pin)}) from={moment:.6g}n to={moment + WINDOW:.6g}n")
+        copies.append(copy)
+
+    # charge over swing with CLK low and with CLK high (data high for the CLK pin), both edges
+    def read(figures):
+        return {pin: significant(sum(abs(figures[name]) for name in copy.names) / len(copy.names) / corner.vdd * 1e12)
+                for pin, copy in zip(target.inputs, copies)}
+
+    return build_job(target, corner, "capacitance", "input capacitance", copies, read, LEAD + 5 * WINDOW, COARSE)
+
+
+def leakage_states(target):
+    return [(0, ()), (1, ()), (1, (target.data[0],))]
+
+
+def when(target, clock, high):
+    levels = [(target.clock, clock)] + [(pin, pin in high) for pin in target.data]
+    return " & ".join(("" if level else "!") + pin for pin, level in levels)
+
+
+def leakage_job(target, corner):
+    copies = []
+    for index, (clock, high) in enumerate(leakage_states(target)):
+        levels = {pin: int(pin in high) for pin in target.data}
+        levels[target.clock] = clock
+        copy = Copy(f"k{index}", levels, held=0 if target.kind == "latch" and not clock else None)
+        copy.let("i", f"i(v{copy.net('vdd')})")
+        copies.append(copy)
+
+    def read(figures):
+        return [{"when": when(target, clock, high), "value": significant(-figures[copy.names[0]] * corner.vdd * 1e9)}
+                for copy, (clock, high) in zip(copies, leakage_states(target))]
+
+    return build_job(target, corner, "leakage", "leakage", copies, read)
+
+
+# runs
+
+def run_jobs(jobs, out, failed):
+    """runs every job at once; a failed job marks its cell and corner failed"""
+    jobs = [job for job in jobs if (job.target.name, job.corner.name) not in failed]
+    folders = [Path(out) / "runs" / job.corner.name / job.target.name / job.name for job in jobs]
+    outcomes = spice.run_all([(job.deck, folder, job.names) for job, folder in zip(jobs, folders)], keep_going=True)
+    results = {}
+    for job, outcome in zip(jobs, outcomes):
+        key = (job.target.name, job.corner.name)
+        try:
+            if isinstance(outcome, SpiceError):
+                raise outcome
+            results[key + (job.name,)] = job.read(outcome)
+        except SpiceError as error:
+            failed.setdefault(key, str(error))
+    return results
+
+
+def report_symmetry(target, values, spread, log):
+    print(f"symmetry of {target.name} at tt, {SLEWS[PROBE[0]]} ns and {LOADS[PROBE[1]]} pF:", file=log)
+    for pin, (delay, transition), share in zip(target.data, values, spread):
+        print(f"  {pin:4} delay {delay:.4g} ns  transition {transition:.4g} ns  from {target.data[0]} {share:.2%}", file=log)
+    choice = f"{target.data[0]} tables for every input" if symmetric(spread) else "tables for each input"
+    print(f"  {choice}", file=log)
+
+
+def entry(target, corner, results):
+    key = (target.name, corner.name)
+    states = {edge: results[key + (f"search_{edge}",)] for edge in ("rise", "fall")}
+    clock_tables = {}
+    for edge in ("rise", "fall"):
+        clock_tables.update(results[key + (f"{target.clock.lower()}_{edge}",)])
+    arcs = [{"related": target.clock,
+             "type": "combinational" if target.kind == "domino" else "rising_edge",
+             "sense": "positive_unate" if target.kind == "domino" else "non_unate",
+             **clock_tables,
+             "side": {edge: clock_arc(target, edge, states[edge]).side(target) for edge in ("rise", "fall")}}]
+    for pin in target.data:
+        tables = results.get(key + (f"{pin.lower()}_rise",)) or results[key + (f"{target.data[0].lower()}_rise",)]
+        arcs.append({"related": pin, "type": "combinational", "sense": "positive_unate", **tables,
+                     "side": {"rise": data_arc(pin).side(target)}})
+    leakage = results[key + ("leakage",)]
+    return {"cell": target.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+            "type": target.kind, "clock": target.clock, "logic": target.cell.model["logic"], "output": target.output,
+            "inputs": target.inputs, "slews": list(SLEWS), "loads": list(LOADS),
+            "capacitance": results[key + ("capacitance",)], "arcs": arcs, "constraints": results[key + ("constraints",)],
+            "leakage": leakage, "leakage_average": significant(sum(state["value"] for state in leakage) / len(leakage))}
+
+
+def write(out, data):
+    path = Path(out) / data["corner"] / f"{data['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def characterise(names, corners, out, cells="cells", extracted="build/extracted", log=sys.stdout):
+    """writes OUT/CORNER/CELL.json for every cell and corner; returns the failed ones with the reason"""
+    out = Path(out)
+    failed, targets, plain = {}, [], []
+    for name in names:
+        for corner in corners:
+            (out / corner.name / f"{name}.json").unlink(missing_ok=True)
+        try:
+            cell = schematic.load(name, cells)
+            if cell.kind == "logic":
+                targets.append(target(cell, Path(extracted) / f"{name}.spice"))
+            else:
+                plain.append(cell)
+        except (schematic.SchematicError, SpiceError) as error:
+            failed.update({(name, corner.name): str(error) for corner in corners})
+
+    # constraints run on their own threads beside the tables
+    def constrain(found, corner):
+        folder = out / "runs" / corner.name / found.name / "constraints"
+        return constraint.measure(found.cell, found.netlist, corner, folder)
+
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        pending = {(found.name, corner.name): pool.submit(constrain, found, corner) for found in targets for corner in corners}
+
+        # side states, capacitance and leakage, and the symmetry study at tt
+        typical = spice.corner("tt")
+        jobs = [job for found in targets for corner in corners
+                for job in (search_job(found, corner, "rise"), search_job(found, corner, "fall"),
+                            capacitance_job(found, corner), leakage_job(found, corner))]
+        jobs += [symmetry_job(found, typical) for found in targets]
+        results = run_jobs(jobs, out, failed)
+
+        shared = {}
+        for found in targets:
+            study = results.get((found.name, typical.name, "symmetry"))
+            if study is None:
+                reason = failed.get((found.name, typical.name), "no symmetry study")
+                failed.update({(found.name, corner.name): reason for corner in corners})
+                continue
+            report_symmetry(found, *study, log)
+            shared[found.name] = symmetric(study[1])
+
+        # tables
+        jobs = []
+        for found in targets:
+            for corner in corners:
+                key = (found.name, corner.name)
+                if key in failed:
+                    continue
+                for edge in ("rise", "fall"):
+                    arc = clock_arc(found, edge, results[key + (f"search_{edge}",)])
+                    jobs.append(table_job(found, corner, arc, f"{found.clock.lower()}_{edge}"))
+                for pin in found.data[:1] if shared[found.name] else found.data:
+                    jobs.append(table_job(found, corner, data_arc(pin), f"{pin.lower()}_rise"))
+        results.update(run_jobs(jobs, out, failed))
+
+        # a fault in the constraint module fails its cell, not the whole run
+        for key, future in pending.items():
+            try:
+                results[key + ("constraints",)] = future.result()
+            except Exception as error:
+                failed.setdefault(key, f"constraints: {error}")
+
+    for cell in plain:
+        for corner in corners:
+            write(out, {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                        "type": "none", "arcs": []})
+    for found in targets:
+        for corner in corners:
+            if (found.name, corner.name) not in failed:
+                write(out, entry(found, corner, results))
+    return failed
+
+
+def cpu_seconds():
+    return sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for part in ("ru_utime", "ru_stime"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dikeep.characterise")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("cell", nargs="*")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        corners = spice.chosen(args.corner)
+        names = args.cell or sorted(path.stem for path in Path(args.cells).glob("*.toml"))
+        failed = characterise(names, corners, args.out, args.cells, args.extracted)
+    except SpiceError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for (name, corner), reason in sorted(failed.items()):
+        print(f"characterise: {name} at {corner} failed: {reason}", file=sys.stderr)
+    print(f"characterise: {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,371 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from dikeep import spice
+from dikeep.spice import SpiceError
+from dikeep.template import METAL1_TEXT
+
+# one slew for data and clock, so every constraint is a 1 by 1 table
+SLEW = 0.1
+
+# The specification's reference load. Below about 10 fF the FVCDK-SS OUT lifts past
+# 10% of VDD at every CLK rise after an input was high in precharge, whatever the
+# data timing, because FOOT shares its charge with OUT through MISO and MON.
+LOAD = 0.02
+
+# OUT works while it stays within 10% of VDD of its rail and is disturbed beyond that.
+# A value is stated to 4 digits and checked again 30% short of it, and A0 stands for
+# an equal group when its farthest input lies within 1% of it.
+LIMIT = 0.1
+DIGITS = 4
+SHORT = 0.3
+SPREAD = 0.01
+STEPS = 12
+SPAN = (-1.0, 1.0)
+
+# Times in ns. A run opens in an evaluation of 0 with every input low, and the clock
+# phases last 2 ns. Before a rising edge the data input rises soon after CLK falls,
+# and FOOT charges through it for the rest of the precharge, so a longer phase would
+# make the measured setup less strict. OUT must reach a new rail within one phase of
+# the edge, and a glitch has peaked well within SETTLE of the last event.
+OPEN = 0.3
+LAUNCH = 0.3
+PHASE = 2.0
+SETTLE = 1.5
+STEP = 0.005
+LONGEST_STEP = 0.05
+RAMP = SLEW / 0.6
+
+# Searches of each model, as (timing type, data edge, OUT held before the edge).
+# The latch holds either level through precharge, and a held 1 that must fall at
+# CLK rise is the stricter case of its setup_rising. A rising input after CLK falls
+# is checked on the domino gates and searched only where it disturbs OUT. A falling
+# input after CLK rises is outside the phase rule unless it meets setup_rising,
+# which keeps OUT at 0 by its own measurement, so no hold_rising is stated.
+SEARCHED = {
+    "domino": [("setup_rising", "fall", 0)],
+    "latch": [("setup_falling", "rise", 0), ("hold_falling", "rise", 0),
+              ("setup_rising", "fall", 0), ("setup_rising", "fall", 1)],
+}
+DOMINO_HOLD = ("hold_falling", "rise", 0)
+
+
+class ConstraintError(SpiceError):
+    pass
+
+
+@dataclass(frozen=True)
+class Verdict:
+    works: bool
+    disturbed: bool
+    levels: tuple
+
+    @property
+    def passed(self):
+        return self.works and self.disturbed
+
+
+# cell and layout
+
+def data_inputs(cell):
+    if cell.model.get("type") not in SEARCHED:
+        raise ConstraintError(f"{cell.name}: no domino or latch model")
+    names = []
+    for name in re.findall(r"[A-Za-z_]\w*", cell.model["logic"]):
+        if name not in names:
+            names.append(name)
+    return names
+
+
+# the logic with every other input low, which the schematic reader has limited to names, |, &, ! and parentheses
+def steered(cell, pin, value):
+    logic = cell.model["logic"].replace("|", " or ").replace("&", " and ").replace("!", " not ")
+    values = {name: bool(value) if name == pin else False for name in data_inputs(cell)}
+    return int(bool(eval(logic, {"__builtins__": {}}, values)))
+
+
+def output(cell):
+    outputs = [pin for pin, direction in cell.pins.items() if direction == "output"]
+    if len(outputs) != 1:
+        raise ConstraintError(f"{cell.name}: {len(outputs)} output pins, a constraint needs one")
+    return outputs[0]
+
+
+def symmetric(cell, inputs):
+    def signature(pin):
+        return sorted((device.kind, device.width, device.length, device.bulk, tuple(sorted((device.drain, device.source))))
+                      for device in cell.devices if device.gate == pin)
+
+    if any(pin in (device.drain, device.source) for pin in inputs for device in cell.devices):
+        return False
+    first = signature(inputs[0])
+    return bool(first) and all(signature(pin) == first for pin in inputs[1:])
+
+
+def pin_labels(layout):
+    path = Path(layout)
+    if not path.is_file():
+        raise ConstraintError(f"{path}: no layout to find the input pins in")
+    drawn = db.Layout()
+    drawn.read(str(path))
+    layer = drawn.find_layer(*METAL1_TEXT)
+    labels = {}
+    if layer is not None:
+        for shape in drawn.top_cell().shapes(layer).each():
+            if shape.is_text():
+                labels[shape.text_string] = shape.dtext.position()
+    return labels
+
+
+def farthest(layout, pin, inputs):
+    labels = pin_labels(layout)
+    missing = [name for name in inputs if name not in labels]
+    if missing:
+        raise ConstraintError(f"{layout}: no label for {', '.join(missing)}")
+    return max((name for name in inputs if name != pin), key=lambda name: labels[pin].distance(labels[name]))
+
+
+def subckt_ports(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise ConstraintError(f"cannot read {netlist}: {error}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise ConstraintError(f"{netlist}: no .subckt {name}")
+
+
+# decks
+
+def ramp(time, start, end):
+    return [(time - RAMP / 2, start), (time + RAMP / 2, end)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
+
+
+# one cell with its data input on a wave, the other inputs low, and OUT probed from start to stop
+def bench(title, cell, netlist, corner, pin, clock, wave, probe, start, stop):
+    ports = subckt_ports(netlist, cell.name)
+    nets = {cell.model["clock"]: "clk", pin: "data", output(cell): "out", "VDD": "vdd", "VSS": "0"}
+    nets.update({name: "0" for name in data_inputs(cell) if name != pin})
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise ConstraintError(f"{netlist}: port {', '.join(unknown)} of {cell.name} is neither a pin nor a supply")
+    if probe == "end":
+        measure = f"meas tran level find v(out) at={stop:.6g}n"
+    else:
+        measure = f"meas tran level {probe} v(out) from={max(start, 0.0):.6g}n to={stop:.6g}n"
+
+    # Every run opens with CLK high, where the keeper loop can defeat the first operating
+    # point. The error control is tightened in place of a small fixed step, which finds a
+    # glitch peak as a 1 ps step does in half the time of a 5 ps one. The run goes a
+    # little past the probe, because a find at the very end can fail.
+    return "\n".join([
+        f"* {title}", spice.header(corner), ".option reltol=1e-4 trtol=1",
+        f".include {Path(netlist).resolve()}",
+        "Vdd vdd 0 {vdd}", f"Vclk clk 0 {pwl(clock)}", f"Vdata data 0 {pwl(wave)}",
+        f"Xcell {' '.join(nets[port] for port in ports)} {cell.name}",
+        f"Cload out 0 {LOAD}p",
+        f".nodeset v(out)={steered(cell, pin, wave[0][1] > 0) * corner.vdd:g}",
+        ".control", f"tran {STEP}n {stop + 2 * STEP:.6g}n 0 {LONGEST_STEP}n", measure, "echo out = $&level",
+        ".endc", ".end", ""])
+
+
+def holds(level, rail, vdd):
+    return abs(level - rail) <= LIMIT * vdd
+
+
+# search
+
+# clock, data, probe, probe start and end of run of one trial time, on a 1 V scale
+def trial(kind, time):
+    timing, _, held = kind
+    if timing == "setup_rising":
+        edge = OPEN + PHASE
+        clock = [(0, 1), *ramp(OPEN, 1, 0), *ramp(edge, 0, 1)]
+        if held:
+            return clock, [(0, 1), *ramp(edge - time, 1, 0)], "end", 0.0, edge + PHASE
+        data = [(0, 0), *ramp(OPEN + LAUNCH, 0, 1), *ramp(edge - time, 1, 0)]
+        return clock, data, "max", edge - RAMP, edge + max(0.0, -time) + SETTLE
+
+    # the evaluation before a falling edge opens from its operating point
+    if timing == "hold_falling":
+        edge = OPEN + max(0.0, -time)
+        data = [(0, 0), *ramp(edge + time, 0, 1)]
+        return [(0, 1), *ramp(edge, 1, 0)], data, "max", edge + min(0.0, time) - RAMP, edge + max(0.0, time) + SETTLE
+    if timing == "setup_falling":
+        edge = OPEN + max(0.0, time)
+        return [(0, 1), *ramp(edge, 1, 0)], [(0, 0), *ramp(edge - time, 0, 1)], "end", 0.0, edge + PHASE
+    raise ConstraintError(f"no search for {timing}")
+
+
+def works(cell, netlist, corner, kind, pin, time, folder):
+    clock, data, probe, start, stop = trial(kind, time)
+    title = f"{cell.name} {kind[0]} {kind[1]} {pin} {time:.6g} ns from CLK, OUT held at {kind[2]}, at {corner.name}"
+    vdd = corner.vdd
+    deck = bench(title, cell, netlist, corner, pin, [(when, level * vdd) for when, level in clock],
+                 [(when, level * vdd) for when, level in data], probe, start, stop)
+    return holds(spice.run(deck, folder, ["out"])["out"], vdd if kind[0] == "setup_falling" else 0.0, vdd)
+
+
+# least time that works, where attempt(time) is False below it and True above
+def bisect(attempt, span=SPAN, steps=STEPS):
+    low, high = span
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if attempt(middle):
+            high = middle
+        else:
+            low = middle
+
+    # an end that was never tried means that the boundary lies outside the span
+    if high == span[1] or low == span[0]:
+        raise ConstraintError(f"OUT does not change from disturbed to working between {span[0]} and {span[1]} ns")
+    return high
+
+
+# rounded up, towards the working side of every search
+def significant(value, digits=DIGITS):
+    if value == 0:
+        return 0.0
+    scale = 10 ** (digits - 1 - math.floor(math.log10(abs(value))))
+    return float(f"{math.ceil(value * scale - 1e-6) / scale:.{digits}g}")
+
+
+def shortened(value):
+    return float(f"{value - SHORT * abs(value):.{DIGITS}g}")
+
+
+def spread(values):
+    return max(values) - min(values) > SPREAD * max(abs(value) for value in values)
+
+
+def worst(values):
+    return max(values)
+
+
+def searched(cell, netlist, corner, folder, requests):
+    def one(request):
+        kind, pin = request
+        where = Path(folder) / f"{kind[0]}_{kind[1]}_held{kind[2]}_{pin}"
+        steps = iter(range(STEPS))
+        try:
+            found = bisect(lambda time: works(cell, netlist, corner, kind, pin, time, where / f"step{next(steps):02d}"))
+        except ConstraintError as error:
+            raise ConstraintError(f"{cell.name} {kind[0]} {kind[1]} held {kind[2]} of {pin} at {corner.name}: {error}") from None
+        return significant(found)
+
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        return dict(zip(requests, pool.map(one, requests)))
+
+
+def measure(cell, netlist, corner, folder, layout=None):
+    if isinstance(corner, str):
+        corner = spice.corner(corner)
+    inputs = data_inputs(cell)
+    kinds = list(SEARCHED[cell.model["type"]])
+
+    # A0 and the farthest input stand for an equal group at every corner, and the
+    # worse of the two is stated for each input so that the value holds on every pin
+    equal = len(inputs) > 1 and symmetric(cell, inputs)
+    if equal:
+        layout = layout or Path(netlist).resolve().parent.parent / "gds" / f"{cell.name}.gds"  # build/gds beside build/extracted
+        probes = [inputs[0], farthest(layout, inputs[0], inputs)]
+    else:
+        probes = inputs
+
+    if cell.model["type"] == "domino":
+        checks = [works(cell, netlist, corner, DOMINO_HOLD, pin, 0.0, Path(folder) / f"hold_check_{pin}") for pin in probes]
+        if not all(checks):
+            kinds.append(DOMINO_HOLD)
+
+    found = searched(cell, netlist, corner, folder, [(kind, pin) for kind in kinds for pin in probes])
+    wide = [kind for kind in kinds if equal and spread([found[kind, pin] for pin in probes])]
+    rest = [pin for pin in inputs if pin not in probes]
+    found.update(searched(cell, netlist, corner, folder, [(kind, pin) for kind in wide for pin in rest]))
+
+    def value(kind, pin):
+        return worst([found[kind, probe] for probe in probes]) if equal and kind not in wide else found[kind, pin]
+
+    constraints = []
+    for timing, edge in dict.fromkeys(kind[:2] for kind in kinds):
+        for pin in inputs:
+            stated = worst([value(kind, pin) for kind in kinds if kind[:2] == (timing, edge)])
+            constraints.append({"pin": pin, "related": cell.model["clock"], "type": timing, "edge": edge,
+                                "value": stated, "slew": SLEW, "disturbed": shortened(stated)})
+    return constraints
+
+
+# second simulation
+
+# data level as the run opens, OUT before the data moves and OUT after the edge
+def expected(cell, pin, clock_edge, old, seen):
+    levels = {value: steered(cell, pin, value) for value in (0, 1)}
+    if levels[0] == levels[1]:
+        raise ConstraintError(f"{cell.name}: {pin} does not steer OUT with the other inputs low")
+    after = levels[seen] if clock_edge == "rising" or cell.model["type"] == "latch" else 0
+    if clock_edge == "falling":
+        return old, levels[old], after
+
+    # a latch holds the other rail through the precharge, where a late input does most harm
+    before = 1 - after if cell.model["type"] == "latch" else 0
+    return next(value for value in (0, 1) if levels[value] == before), before, after
+
+
+def verify(cell, netlist, corner, constraint, folder):
+    if isinstance(corner, str):
+        corner = spice.corner(corner)
+    kind = constraint["type"]
+    check, _, clock_edge = kind.partition("_")
+    if check not in ("setup", "hold") or clock_edge not in ("rising", "falling"):
+        raise ConstraintError(f"constraint type {kind} is not a setup or hold on a clock edge")
+    if constraint["edge"] not in ("rise", "fall"):
+        raise ConstraintError(f"constraint edge {constraint['edge']} is neither rise nor fall")
+    if constraint["related"] != cell.model.get("clock"):
+        raise ConstraintError(f"{cell.name}: constraint related to {constraint['related']}, not the clock")
+    pin, vdd = constraint["pin"], corner.vdd
+    if pin not in data_inputs(cell):
+        raise ConstraintError(f"{cell.name}: {pin} is not a data input")
+
+    # data moves before the edge for a setup and after it for a hold
+    value = float(constraint["value"])
+    short = value - SHORT * abs(value)
+    offsets = [-value, -short] if check == "setup" else [value, short]
+    old, new = (0, 1) if constraint["edge"] == "rise" else (1, 0)
+    opening, before, after = expected(cell, pin, clock_edge, old, new if check == "setup" else old)
+
+    early = max(0.0, -min(offsets))
+    if clock_edge == "rising":
+        edge = OPEN + max(PHASE, LAUNCH + early + 2 * RAMP)
+        clock = [(0, vdd), *ramp(OPEN, vdd, 0), *ramp(edge, 0, vdd)]
+        start = [(0, opening * vdd), *ramp(OPEN + LAUNCH, opening * vdd, old * vdd)]
+    else:
+        edge = OPEN + early
+        clock = [(0, vdd), *ramp(edge, vdd, 0)]
+        start = [(0, old * vdd)]
+
+    # OUT keeps its level through the run, or reaches the new one within a phase
+    stop = edge + max(0.0, max(offsets)) + SETTLE
+    if before == after:
+        probe = "max" if after == 0 else "min"
+        begin = edge + min(0.0, min(offsets)) - RAMP
+    else:
+        probe, begin, stop = "end", 0.0, max(stop, edge + PHASE)
+
+    jobs = []
+    for label, offset in zip(("stated", "short"), offsets):
+        wave = [*start, *ramp(edge + offset, old * vdd, new * vdd)]
+        title = f"{cell.name} {kind} {constraint['edge']} {pin} {offset:.6g} ns from CLK at {corner.name}, second simulation"
+        jobs.append((bench(title, cell, netlist, corner, pin, clock, wave, probe, begin, stop), Path(folder) / label, ["out"]))
+    levels = [figures["out"] for figures in spice.run_all(jobs)]
+    return Verdict(works=holds(levels[0], after * vdd, vdd), disturbed=not holds(levels[1], after * vdd, vdd),
+                   levels=tuple(level / vdd for level in levels))

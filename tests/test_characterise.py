@@ -1,0 +1,225 @@
+import io
+import json
+from pathlib import Path
+
+import pytest
+
+from dikeep import characterise, constraint, schematic, spice
+from dikeep.characterise import CharacteriseError, Span
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+CELL = "dikeep_or2_gpk_1"
+TT = spice.corner("tt")
+VDD = TT.vdd
+SPAN = Span(0.3, 4.0, 0.002)
+
+
+def or2(netlist=CELL + ".spice"):
+    return characterise.target(schematic.load(CELL, CASES), CASES / netlist)
+
+
+def figures(label, rises=True, **change):
+    values = {"d": 0.4e-9, "t": 0.2e-9, "q": -1e-13, "l": -1e-12,
+              "b": 0.0 if rises else VDD, "a": VDD if rises else 0.0}
+    values.update(change)
+    return {f"{key}{label}": value for key, value in values.items()}
+
+
+def judged(rises=True, **change):
+    arc = characterise.Arc("CLK", rises, ("A0",), clock_high=not rises)
+    return characterise.judge(figures("x", rises, **change), "x", arc, TT, SPAN, "case")
+
+
+def log(names, values):
+    return "\n".join(f"{name} = {values[name]:.6g}" for name in names) + "\n"
+
+
+# limits
+
+@pytest.mark.parametrize("rises, change, words", [
+    (True, {"b": (characterise.DISTURBANCE + 0.001) * VDD}, "before the edge"),
+    (False, {"b": (1 - characterise.DISTURBANCE - 0.001) * VDD}, "before the edge"),
+    (True, {"a": (1 - characterise.SETTLED - 0.001) * VDD}, "not settled"),
+    (False, {"a": (characterise.SETTLED + 0.001) * VDD}, "not settled"),
+    (True, {"t": characterise.SLEWS[-1] * 1.001e-9}, "beyond the largest slew"),
+    (True, {"d": 0.0}, "must be positive"),
+    (False, {"t": -1e-12}, "must be positive"),
+])
+def test_just_past_a_limit_is_refused(rises, change, words):
+    with pytest.raises(CharacteriseError, match=words):
+        judged(rises, **change)
+
+
+@pytest.mark.parametrize("rises, change", [
+    (True, {"b": (characterise.DISTURBANCE - 0.001) * VDD}),
+    (False, {"a": (characterise.SETTLED - 0.001) * VDD}),
+    (True, {"t": characterise.SLEWS[-1] * 0.999e-9}),
+])
+def test_just_inside_a_limit_passes(rises, change):
+    delay, transition, energy = judged(rises, **change)
+    assert delay > 0 and transition > 0
+
+
+def test_energy_less_load_and_leakage():
+    delay, transition, energy = judged(True, q=-2e-13)
+    leakage = 1e-12 * VDD * (SPAN.end - SPAN.start) * 1e-9
+    assert energy == pytest.approx((2e-13 * VDD - leakage - SPAN.load * 1e-12 * VDD ** 2) * 1e12)
+
+
+@pytest.mark.parametrize("share, shared", [(0.0099, True), (0.0101, False)])
+def test_symmetry_limit(share, shared):
+    spread = characterise.deviations([(0.5, 0.2), (0.5, 0.2 * (1 + share)), (0.5 * (1 - share / 2), 0.2)])
+    assert spread[1] == pytest.approx(share)
+    assert characterise.symmetric(spread) is shared
+
+
+# side states
+
+@pytest.mark.parametrize("delays, expected", [((0.8e-9, 0.7e-9), 0), ((0.7e-9, 0.8e-9), 1)])
+def test_slowest_side_state_in_either_order(delays, expected):
+    target = or2()
+    job = characterise.search_job(target, TT, "fall")
+    states = characterise.candidates(target.data, "fall")
+    assert states == [("A0",), ("A1",)]
+    values = {}
+    for index, delay in enumerate(delays):
+        values.update(figures(f"p{index}", rises=False, d=delay))
+    assert job.read(values) == states[expected]
+
+
+def test_fall_candidates_of_a_wide_gate():
+    data = [f"A{index}" for index in range(4)]
+    found = characterise.candidates(data, "fall")
+    assert ("A0",) in found and ("A1", "A2", "A3") in found and ("A0", "A1", "A2") in found
+    assert tuple(data) in found
+    assert characterise.candidates(data, "rise") == [(pin,) for pin in data]
+
+
+# ngspice output
+
+def intact(job, copies):
+    values = {"done": 1}
+    for index in range(copies):
+        values.update(figures(f"p{index}"))
+    return log(job.names, values)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    ("missing", "no value for dp1"),
+    ("truncated", "no value for done"),
+    ("garbled", "no value for tp0"),
+    ("failed", "failed!"),
+    ("zero", "must be positive"),
+])
+def test_damaged_output_fails_the_cell(damage, reason, monkeypatch, tmp_path):
+    job = characterise.search_job(or2(), TT, "rise")
+    text = intact(job, 2)
+    if damage == "missing":
+        text = text.replace("dp1 = 4e-10\n", "")
+    elif damage == "truncated":
+        text = text[:text.index("ap1 = ") + len("ap1 = 3")]
+    elif damage == "garbled":
+        text = text.replace("tp0 = 2e-10", "tp0 = 2e-1O")
+    elif damage == "failed":
+        text += " meas tran m_dp0 trig v(clk_p0) val=1.65 rise=1 failed!\n"
+    else:
+        text = text.replace("dp1 = 4e-10", "dp1 = 0")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, expected: spice.parse(text, expected, str(folder)))
+    failed = {}
+    results = characterise.run_jobs([job], tmp_path, failed)
+    assert results == {}
+    assert list(failed) == [(CELL, "tt")] and reason in failed[CELL, "tt"]
+
+
+def test_intact_output_is_read():
+    job = characterise.search_job(or2(), TT, "rise")
+    assert job.read(spice.parse(intact(job, 2), job.names)) == ("A0",)
+
+
+# cells
+
+def test_netlist_ports_must_match_the_schematic():
+    with pytest.raises(CharacteriseError, match="differ"):
+        or2("ports_swapped.spice")
+
+
+def test_missing_netlist_fails_its_cell_and_the_rest_is_written(tmp_path, capsys):
+    code = characterise.main(["--out", str(tmp_path), "--extracted", str(tmp_path / "none"), "--corner", "tt",
+                              "--cells", str(ROOT / "cells"), "dikeep_or8_gpk_1", "dikeep_fill_1"])
+    assert code == 1
+    assert "dikeep_or8_gpk_1 at tt failed" in capsys.readouterr().err
+    assert json.loads((tmp_path / "tt" / "dikeep_fill_1.json").read_text())["type"] == "none"
+    assert not (tmp_path / "tt" / "dikeep_or8_gpk_1.json").exists()
+
+
+def test_unknown_corner_is_refused(tmp_path, capsys):
+    assert characterise.main(["--out", str(tmp_path), "--corner", "tt", "--corner", "typical", "dikeep_fill_1"]) == 1
+    assert "no corner named typical" in capsys.readouterr().err
+    assert not (tmp_path / "tt").exists()
+
+
+# one cell simulated, about 8 s on two cores, with the constraint searches of their own module left out
+@pytest.mark.slow
+def test_cell_json_reads_back(tmp_path, monkeypatch):
+    stated = [{"pin": "A0", "related": "CLK", "type": "setup_rising", "edge": "fall", "value": 0.1, "slew": 0.1,
+               "disturbed": 0.07}]
+    monkeypatch.setattr(constraint, "measure", lambda cell, netlist, corner, folder: stated)
+    failed = characterise.characterise([CELL], [TT], tmp_path, CASES, CASES, log=io.StringIO())
+    assert failed == {}
+    data = json.loads((tmp_path / "tt" / f"{CELL}.json").read_text())
+    assert data["inputs"] == ["CLK", "A0", "A1"] and data["constraints"] == stated
+    assert [arc["related"] for arc in data["arcs"]] == ["CLK", "A0", "A1"]
+    shape = (len(characterise.SLEWS), len(characterise.LOADS))
+    assert shape[0] >= 4 and shape[1] >= 4
+    tables = 0
+    for arc in data["arcs"]:
+        for key, table in arc.items():
+            if key in ("related", "type", "sense", "side"):
+                continue
+            tables += 1
+            assert (len(table), len({len(row) for row in table}), len(table[0])) == (shape[0], 1, shape[1]), key
+            assert all(value > 0 for row in table for value in row), key
+            if key.startswith("cell_"):
+                assert all(row == sorted(row) and len(set(row)) == len(row) for row in table), key
+    assert tables == 6 + 3 + 3
+    assert all(value > 0 for value in data["capacitance"].values())
+    assert len(data["leakage"]) >= 3 and data["leakage_average"] > 0
+
+
+# Stands in for signoff's arcs item of this table, whose sampled side states at tt hold
+# no single input high. The extracted netlist comes from make, so this runs after it.
+def clock_rise(high, folder):
+    netlist = ROOT / "build" / "extracted" / "dikeep_or8_gpk_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make first")
+    levels = " ".join("high" if f"A{index}" in high else "0" for index in range(8))
+    deck = f"""* clock rise of dikeep_or8_gpk_1 with {' '.join(high)} high
+{spice.header(TT)}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vhigh high 0 {{vdd}}
+Vclk clk 0 pwl(0 0 0.3n 0 {0.3 + 0.05 / 0.6:.6f}n {{vdd}})
+X1 clk {levels} out vdd 0 dikeep_or8_gpk_1
+C1 out 0 24f
+.control
+tran 5p 3n
+meas tran d trig v(clk) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} rise=1
+meas tran t trig v(out) val={0.2 * VDD} rise=1 targ v(out) val={0.8 * VDD} rise=1
+echo "delay = $&d"
+echo "slew = $&t"
+.endc
+.end
+"""
+    return spice.run(deck, folder, ["delay", "slew"])
+
+
+@pytest.mark.slow
+def test_clock_rise_slowest_state_is_one_input(tmp_path):
+    single = clock_rise(["A0"], tmp_path / "single")
+    double = clock_rise(["A1", "A5"], tmp_path / "double")
+    assert single["delay"] > 1.2 * double["delay"]
+    data = json.loads((ROOT / "build" / "char" / "tt" / "dikeep_or8_gpk_1.json").read_text())
+    row, column = data["slews"].index(0.05), data["loads"].index(0.024)
+    assert data["arcs"][0]["cell_rise"][row][column] == pytest.approx(single["delay"] * 1e9, rel=0.02)
+    assert data["arcs"][0]["rise_transition"][row][column] == pytest.approx(single["slew"] * 1e9, rel=0.02)

@@ -1,0 +1,197 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from dikeep import schematic, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "dikeep_or8_gpk_1"
+TT = spice.corner("tt")
+TOLERANCE = 0.3
+EPSILON_OXIDE = 3.9 * 8.854e-12
+
+
+@dataclass(frozen=True)
+class Junction:
+    capacitance: float
+    built_in: float
+    grading: float
+
+    # charge over swing of a junction reverse biased from 0 to swing, over its zero-bias value
+    def factor(self, swing):
+        return self.built_in / ((1 - self.grading) * swing) * ((1 + swing / self.built_in) ** (1 - self.grading) - 1)
+
+
+@dataclass(frozen=True)
+class Card:
+    oxide: float
+    overlap: float
+    bottom: Junction
+    isolation_edge: Junction
+    gate_edge: Junction
+
+    @property
+    def cox(self):
+        return EPSILON_OXIDE / self.oxide
+
+    @property
+    def overlap_per_width(self):
+        return EPSILON_OXIDE * self.overlap / self.oxide
+
+
+# The kit's hv PSP model cards (sg13g2_hv_nmos_psp, sg13g2_hv_pmos_psp) at mos_tt, where
+# every corner factor is 1, with pre_layout = 0 as the extracted netlist sets it:
+# toxo = toxovo, lov less 10 nm (nmos) or 24 nm (pmos), and cjorbot, cjorsti, cjorgat
+# with their vbir and p values for the bottom, isolation edge and gate edge.
+CARDS = {
+    "sg13_hv_nmos": Card(7.4256e-9, 6.3866e-8 - 1e-8, Junction(0.85856e-3, 0.74373, 0.27424),
+                         Junction(2.4557e-11, 1.597, 0.16571), Junction(1.3846e-11, 0.6629, 0.1451)),
+    "sg13_hv_pmos": Card(6.945e-9, 3.471e-8 - 2.4e-8, Junction(0.8095e-3, 0.72606, 0.33078),
+                         Junction(4.2583e-11, 0.69819, 0.22409), Junction(3.1e-11, 1.199, 0.4474)),
+}
+
+
+@dataclass(frozen=True)
+class Transistor:
+    model: str
+    drain: str
+    gate: str
+    source: str
+    values: dict
+
+
+def extracted():
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    assert path.is_file(), f"{path} is missing; make extracts it"
+    transistors, wires = [], []
+    for statement in schematic.statements(path.read_text()):
+        words = schematic.tokens(statement.text)
+        nodes = [word for word in words[1:] if "=" not in word]
+        values = {key: schematic.number(value)
+                  for key, value in schematic.assignments(word for word in words[1:] if "=" in word).items()}
+        if words[0].startswith("X"):
+            transistors.append(Transistor(nodes[4], nodes[0], nodes[1], nodes[2], values))
+        elif words[0].startswith("Cw"):
+            wires.append((nodes[0], nodes[1], schematic.number(nodes[2])))
+    return transistors, wires
+
+
+def gate_capacitance(transistors, net):
+    total = 0.0
+    for device in transistors:
+        if device.gate == net:
+            card, width = CARDS[device.model], device.values["w"]
+            total += card.cox * width * device.values["l"] + 2 * card.overlap_per_width * width
+    return total
+
+
+# drain and source on the net: overlap and junction, the junction at its charge over the swing
+def diffusion_capacitance(transistors, net, swing):
+    total = 0.0
+    for device in transistors:
+        card, width = CARDS[device.model], device.values["w"]
+        for terminal, area, perimeter in ((device.drain, "ad", "pd"), (device.source, "as", "ps")):
+            if terminal == net:
+                total += card.overlap_per_width * width
+                total += card.bottom.capacitance * device.values[area] * card.bottom.factor(swing)
+                total += card.isolation_edge.capacitance * (device.values[perimeter] - width) * card.isolation_edge.factor(swing)
+                total += card.gate_edge.capacitance * width * card.gate_edge.factor(swing)
+    return total
+
+
+def wiring_capacitance(wires, net):
+    return sum(value for first, second, value in wires if net in (first, second))
+
+
+def net_capacitance(net, swing):
+    transistors, wires = extracted()
+    return (gate_capacitance(transistors, net) + diffusion_capacitance(transistors, net, swing)
+            + wiring_capacitance(wires, net))
+
+
+def within(simulated, hand):
+    return abs(simulated / hand - 1) <= TOLERANCE
+
+
+def simulated(name, sources, control, figures, tmp_path):
+    deck = "\n".join([
+        f"* {CELL} {name}", spice.header(TT), f".include {ROOT / 'build' / 'extracted' / f'{CELL}.spice'}",
+        "Vdd vdd 0 {vdd}", *sources, f"Xcell clk a0 a1 0 0 0 0 0 0 out vdd 0 {CELL}",
+        ".control", *control, *(f"echo {figure} = $&m_{figure}" for figure in figures), ".endc", ".end", ""])
+    return spice.run(deck, tmp_path / name, figures)
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.299, True), (1.301, False), (0.701, True), (0.699, False), (2.0, False)])
+def test_tolerance_limit(ratio, inside):
+    assert within(ratio * 4e-15, 4e-15) is inside
+
+
+# A0 pin capacitance, CLK high and A1 high, so DYN and FOOT sit at 0 V and the A0
+# channel forms from both ends as A0 rises from 0 to VDD.
+#   Cox = 3.9 x 8.854e-12 / 7.4256 nm = 4.650 fF/um2
+#   XMA0 gate, 1.00 um x 0.60 um: 4.650 x 0.60 = 2.790 fF
+#   overlap, lov 53.9 nm over toxovo: 0.2504 fF/um, both edges of 1.00 um: 0.501 fF
+#   Cw on A0, eight capacitors: 0.754 fF
+#   hand total 4.045 fF, against 3.31 fF of charge over swing (0.82 of it), the
+#   difference being the depletion capacitance below threshold
+def test_spice_a0_capacitance_by_hand(tmp_path):
+    transistors, wires = extracted()
+    hand = gate_capacitance(transistors, "A0") + wiring_capacitance(wires, "A0")
+    assert hand == pytest.approx(4.045e-15, rel=0.01)
+
+    vdd = TT.vdd
+    figures = simulated("a0_capacitance", [
+        f"Vclk clk 0 {vdd}", f"Va1 a1 0 {vdd}", f"Va0 a0 0 pwl(0 0 0.5n 0 1.5n {vdd})", "Cload out 0 2f"],
+        ["tran 2p 3n", "meas tran m_charge integ i(va0) from=0.2n to=3n"], ["charge"], tmp_path)
+    capacitance = -figures["charge"] / vdd
+    assert within(capacitance, hand), (capacitance, hand)
+
+
+# Clock energy over one cycle with A0 high and no load. The precharge draws from VDD
+# the charge of DYN (0 to VDD), of FOOT (0 to VDD less an nmos threshold, through
+# XMA0) and of KX (back up from near a pmos threshold, through XMK1):
+#   Cox of the pmos = 3.9 x 8.854e-12 / 6.945 nm = 4.972 fF/um2
+#   DYN  gates of XMOP (3.00 x 0.50 um) and XMON (1.00 x 0.60 um) 10.25 fF, with
+#        their overlaps 11.07 fF, drains 4.19 fF, Cw 4.75 fF: 20.01 fF at 3.3 V
+#   FOOT drains 3.83 fF at its 2.31 V swing, Cw 1.57 fF: 5.40 fF at 2.31 V
+#   KX   drains 0.94 fF, Cw 0.04 fF: 0.98 fF at 2.08 V
+#   E = 3.3 V x (66.0 + 12.5 + 2.0) fC = 266 fJ, against 296 fJ simulated (1.11)
+# The CLK rise then charges OUT's own capacitance, gates of XMK1 (2.00 x 0.50 um)
+# with overlaps 5.19 fF, drains 1.19 fF and Cw 1.55 fF, 7.92 fF in all:
+#   E = 7.92 fF x 3.3 V x 3.3 V = 86 fJ, against 252 fJ simulated
+@pytest.fixture(scope="module")
+def clock_cycle(tmp_path_factory):
+    vdd, half = TT.vdd, 0.05 / 0.6
+    return simulated("clock_energy", [
+        f"Vclk clk 0 pwl(0 0 {1 - half}n 0 {1 + half}n {vdd} {4 - half}n {vdd} {4 + half}n 0)",
+        f"Va0 a0 0 {vdd}", "Va1 a1 0 0"],
+        ["tran 2p 7n",
+         "meas tran m_rise integ i(vdd) from=0.5n to=3.5n", "meas tran m_fall integ i(vdd) from=3.5n to=7n",
+         "meas tran m_foot_low find v(xcell.foot) at=3.9n", "meas tran m_foot_high find v(xcell.foot) at=6.9n",
+         "meas tran m_kx_low find v(xcell.kx) at=3.9n", "meas tran m_kx_high find v(xcell.kx) at=6.9n",
+         "meas tran m_dyn_low find v(xcell.dyn) at=3.9n", "meas tran m_out_high find v(out) at=3.9n"],
+        ["rise", "fall", "foot_low", "foot_high", "kx_low", "kx_high", "dyn_low", "out_high"],
+        tmp_path_factory.mktemp("energy"))
+
+
+def test_spice_precharge_energy_by_hand(clock_cycle):
+    vdd = TT.vdd
+    assert clock_cycle["dyn_low"] < 0.1 * vdd and clock_cycle["out_high"] > 0.9 * vdd
+    swings = {"dyn": vdd, "foot": clock_cycle["foot_high"] - clock_cycle["foot_low"],
+              "kx": clock_cycle["kx_high"] - clock_cycle["kx_low"]}
+    hand = vdd * sum(net_capacitance(net, swing) * swing for net, swing in swings.items())
+    assert hand == pytest.approx(266e-15, rel=0.03)
+    energy = -clock_cycle["fall"] * vdd
+    assert within(energy, hand), (energy, hand)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the GPK keeper (XMK1 and XMK2, 2 um each) conducts against "
+                   "the A0 pull-down until OUT rises, so the CLK rise draws about 250 fJ at tt against OUT's "
+                   "C V^2 of 86 fJ, and with XMK2 held off it draws 94 fJ")
+def test_spice_clock_rise_energy_by_hand(clock_cycle):
+    vdd = TT.vdd
+    hand = net_capacitance("OUT", vdd) * vdd * vdd
+    assert hand == pytest.approx(86e-15, rel=0.03)
+    energy = -clock_cycle["rise"] * vdd
+    assert within(energy, hand), (energy, hand)

@@ -1,0 +1,4 @@
+`timescale 1ns/1ps
+// written by dikeep.verilog from dikeep_hv_tt_3v30_25c.lib
+module dikeep_tap_1 ();
+endmodule

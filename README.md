@@ -12,7 +12,7 @@ The project is built on a machine that already holds the EDA tools and the kit. 
 |---|---|
 | IHP SG13G2 kit (ihp-sg13g2) | `PDK_ROOT`, the folder that holds `ihp-sg13g2` |
 | `signoff` | `PATH` |
-| Magic, netgen, KLayout, ngspice | `PATH`, and run by `signoff` |
+| Magic, netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog, taskset | `PATH` |
 | Python 3.11 with `venv`, GNU make | `PATH` (`.ci/run` installs make with apt where it is missing) |
 
 `.ci/run` stops with a message naming the first prerequisite that it does not find.
@@ -26,7 +26,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment `.venv` with the packages in `requirements.txt` and builds every cell into `build/gds` and `build/lef`. `make views` copies the rebuilt LEF files into `lef/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`.
+`make` creates the virtual environment `.venv` with the packages in `requirements.txt`, builds every cell into `build/gds` and `build/lef`, extracts each cell with `signoff extract signoff/dikeep.toml` into `build/extracted`, characterises the extracted netlists in ngspice at tt, ss and ff into `build/char`, and writes the Liberty files to `build/lib` and the Verilog models to `build/verilog`. `make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`.
 
 ## Sign-off
 
@@ -38,22 +38,24 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|
 | OR-Tools (PyPI `ortools`) | CP-SAT placement and track assignment |
 | KLayout (PyPI `klayout`) | klayout.db for drawing, GDS writing and region operations |
+| liberty-parser (PyPI, with numpy and lark) | reading the Liberty files for the Verilog models and the tests |
 | pytest | unit tests |
-| Magic, netgen, KLayout, ngspice | run by `signoff`, Magic extraction through `signoff extract` |
-
-The project's requirements also name numpy. No project module imports it yet, so it is not installed, and it will come with the characterisation.
+| ngspice | characterisation runs of the project |
+| Magic, netgen, KLayout, OpenSTA, Yosys | run by `signoff`, Magic extraction through `signoff extract` |
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `dikeep/` | generator, LEF writer and the device-rating check |
+| `dikeep/` | generator, LEF writer, characteriser, Liberty and Verilog writers and the device-rating check |
 | `cells/` | schematics and recipes |
 | `lef/` | committed LEF abstracts, written by `dikeep.build` |
+| `lib/` | committed Liberty files, one for each corner, written by `dikeep.liberty` |
+| `verilog/` | committed Verilog models with delays from the tt Liberty file, written by `dikeep.verilog` |
 | `signoff/` | sign-off configuration, locked specification, pending list |
 | `study/` | schematic sizing runs and circuit studies |
 | `tests/` | unit tests and `tests/cases`, the project's own test inputs, with the trial cells under `tests/cases/trials` |
 | `doc/` | row template, cells, CI times, design review |
-| `build/` | GDS, extracted netlists and sign-off runs, never committed |
+| `build/` | GDS, extracted netlists, characterisation runs and sign-off runs, never committed |
 
 The device-rating check runs as `python -m dikeep.rating cells/*.sp`.
