@@ -18,7 +18,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - In the paper's FVCDK-SS buffer MON conducts from OUT to FOOT while DYN is precharged. An input that rises in precharge after an evaluation of 0 lifts OUT to 0.59 to 0.65 of VDD, and an input that falls with CLK after an evaluation of 1 leaves OUT at 0.82 to 0.84 of VDD (OR8 schematic, tt, ss and ff at 125 C). The delay bench then reads a negative delay.
      - high
      - MISO (gate CLK) is placed between MON and FOOT, and a clocked weak keeper holds OUT. The FVCDK-SS speed row asks for no more than the GPK delay, with 0.85 of it as a stretch row. The paper's buffer is kept as a schematic study.
-     - dikeep_or8_fvcdkss_1 is drawn with MISO and the output keeper and passes signoff's drc and lvs. Open items: ``dikeep:spec:or8_fvcdkss_hold``, ``dikeep:spec:or8_fvcdkss_lift``, ``dikeep:spec:or8_fvcdkss_ratio``, ``dikeep:spec:or8_fvcdkss_power_ratio``, ``dikeep:spec:or16_fvcdkss_hold``, ``dikeep:spec:or16_fvcdkss_lift``, ``dikeep:spec:or16_fvcdkss_ratio``, ``dikeep:spec:or16_fvcdkss_power_ratio``, ``dikeep:spec:or8_fvcdkss_peak``, ``dikeep:spec:or16_fvcdkss_peak``, ``dikeep:logic`` (signoff's logic check with ``precharge = "!CLK"``), ``brief:study:paper_buffer``.
+     - dikeep_or8_fvcdkss_1 is drawn with MISO and the output keeper, passes signoff's drc and lvs, and passes its logic check with ``precharge = "!CLK"``. Open items: ``dikeep:spec:or8_fvcdkss_hold``, ``dikeep:spec:or8_fvcdkss_lift``, ``dikeep:spec:or8_fvcdkss_ratio``, ``dikeep:spec:or8_fvcdkss_power_ratio``, ``dikeep:spec:or16_fvcdkss_hold``, ``dikeep:spec:or16_fvcdkss_lift``, ``dikeep:spec:or16_fvcdkss_ratio``, ``dikeep:spec:or16_fvcdkss_power_ratio``, ``dikeep:spec:or8_fvcdkss_peak``, ``dikeep:spec:or16_fvcdkss_peak``, ``brief:study:paper_buffer``.
    * - 2
      - With taps every 10 um, a cell wider than 10 um (OR16 about 20 um, the TMR flip-flop 30 to 50 um) has no legal site, and a domino cell without its own ties fails DN.3.
      - high
@@ -38,7 +38,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - A TMR flip-flop output that falls 0.3 to 0.5 ns after CLK rises leaves a GPK OR8 on the same clock at a stale 1. signoff's routed check does not time the block, so nothing reports it.
      - medium
      - Liberty constrains every domino data input against CLK, flip-flops that feed domino gates are clocked on the falling edge, and the project runs its own STA of the routed block at tt and ss.
-     - Open items: ``dikeep:arcs``, ``brief:check:block_timing``.
+     - signoff's arcs check of the Liberty files (setup constraints on every domino input, noted but not simulated by signoff) and the project's second simulation of every domino constraint (``test_spice_measured_setup_verified``). Open item: ``brief:check:block_timing`` (block STA).
    * - 6
      - With D = 0 and CLK high, a strike that discharges the idle true rail of the voter makes both SR inputs of the slave active, and Q goes to 1 for the rest of the phase. The masking row struck only master-latch nodes, which the voter masks by construction.
      - high
@@ -83,7 +83,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - The FVCDK-SS cell modelled as a latch with enable CLK and setup_rising on its inputs draws OpenSTA warning 1113 (inconsistent with the enable), which signoff's liberty check fails. OpenSTA then checks the setup at the falling edge, so an input falling 0.40 ns after CLK rises passed with 4.60 ns of slack.
      - high
      - The latch takes its constraints on the closing edge: setup_falling and hold_falling as rise constraints and setup_rising as a fall constraint, which a later probe found to read cleanly and to be simulated by signoff. hold_falling as a fall constraint is refused by signoff and is not used. An input that falls while CLK is high is the block's phase rule (R2). Every corner, ff included, gets a Liberty file, because signoff's logic check cannot bring the latch to a known state at a corner without one.
-     - Open items: ``dikeep:liberty``, ``dikeep:arcs``, ``dikeep:logic``, ``brief:view:ff_liberty``, ``brief:check:block_timing``.
+     - signoff's liberty, logic and arcs checks of dikeep_or8_fvcdkss_1 at tt, ss and ff (all three constraints read and simulated). Open item: ``brief:check:block_timing`` (the phase rule).
    * - R2
      - STA does not see a domino input that falls in the same phase. A rising-edge flip-flop into a GPK input that falls 0.40 ns after CLK rises meets setup and hold, and so does a GPK output through an inverter into another GPK input, although the second gate always reads 1. A rising-edge flip-flop that captures a GPK output always captures the precharged 0.
      - high
@@ -98,7 +98,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - For OUT = CLK & f(A) the order of data and clock never changes the result, so signoff notes the GPK and FVCDK constraints without simulating them. A swapped edge or a value set by hand would pass.
      - medium
      - The project simulates every domino constraint a second time at one point: the cell works at the stated value and is disturbed 30% short of it. A hold is stated only where a disturbance is found. This, not signoff, covers the constraints of row 5.
-     - Not built. Open items: ``brief:check:constraint_resimulation``, ``dikeep:arcs``.
+     - ``test_spice_measured_setup_verified`` and ``test_spice_wrong_constraint_fails_verification`` in the unit suite (a swapped edge, a doubled value, 0 and the wrong clock edge each fail).
    * - R5
      - The dynamic-node rules end at the cell edge. A DYN riser of the OR16 FVCDK cell lies under a Metal2 track with no obstruction, so a block net can run 3.36 um along it where DN.2 allows 2.0 um. The FVCDK-SS OUT is dynamic and also a pin, and in a schematic run a held 0 with 5 fF of coupling to an aggressor switching in precharge rose to 0.16 of VDD and took 0.24 ns to recover.
      - medium

@@ -1,3 +1,4 @@
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -195,3 +196,38 @@ def test_spice_clock_rise_energy_by_hand(clock_cycle):
     assert hand == pytest.approx(86e-15, rel=0.03)
     energy = -clock_cycle["rise"] * vdd
     assert within(energy, hand), (energy, hand)
+
+
+def characterised():
+    path = ROOT / "build" / "char" / "tt" / f"{CELL}.json"
+    assert path.is_file(), f"{path} is missing; make characterises it"
+    return json.loads(path.read_text())
+
+
+# The Liberty figure of A0 is the mean charge over swing of four edges, two with CLK low
+# and two with CLK high. With CLK high the channel forms and the whole gate counts
+# (4.045 fF above). With CLK low FOOT floats and follows A0 up through XMA0, so the pin
+# sees little more than its overlap and wiring:
+#   overlap 0.501 fF, Cw 0.754 fF, 1.255 fF
+# The mean of the two, 2.650 fF, is the hand figure of the Liberty value.
+def test_liberty_a0_capacitance_by_hand():
+    transistors, wires = extracted()
+    full = gate_capacitance(transistors, "A0") + wiring_capacitance(wires, "A0")
+    channel = sum(CARDS[device.model].cox * device.values["w"] * device.values["l"]
+                  for device in transistors if device.gate == "A0")
+    bare = full - channel
+    assert bare == pytest.approx(1.255e-15, rel=0.01)
+    hand = (full + bare) / 2
+    liberty = characterised()["capacitance"]["A0"] * 1e-12
+    assert bare < liberty < full
+    assert within(liberty, hand), (liberty, hand)
+
+
+# The Liberty CLK rise energy at 50 ps and 2 fF (the load's C V^2 taken off) against
+# the second simulation of the clock cycle above, one cell with no load and A0 high.
+def test_liberty_clock_rise_energy_by_second_simulation(clock_cycle):
+    data = characterised()
+    row, column = data["slews"].index(0.05), data["loads"].index(0.002)
+    liberty = data["arcs"][0]["rise_power"][row][column] * 1e-12
+    energy = -clock_cycle["rise"] * TT.vdd
+    assert liberty == pytest.approx(energy, rel=0.1), (liberty, energy)
