@@ -10,19 +10,19 @@ from pathlib import Path
 from dikeep import constraint, schematic, spice
 from dikeep.spice import SpiceError
 
-# Input slews in ns (20% to 80%), from a fast clock edge to the slowest output edge of
+# input slews in ns (20% to 80%), from a fast clock edge to the slowest output edge of
 # the library (latch OUT fall, 1.6 ns at ss and 64 fF). 1.2 ns is added because the
 # latch clock to OUT fall delay at small loads peaks near 0.7 ns of slew and drops
 # beyond it, which left 8.9% between 0.6 and 1.8 ns at ff.
 SLEWS = (0.05, 0.2, 0.6, 1.2, 1.8)
 
-# Loads in pF, from one input pin (about 2 fF) to more than 20 of them.
+# loads in pF, from one input pin (about 2 fF) to more than 20 of them.
 LOADS = (0.002, 0.008, 0.024, 0.064)
 
 # grid point (slew, load) of the side-state search and the symmetry study
 PROBE = (1, 2)
 
-# Times in ns. SETTLE follows the measured edge and RECHARGE the latch clock's return,
+# times in ns. SETTLE follows the measured edge and RECHARGE the latch clock's return,
 # and a run stops TAIL after the last copy ends.
 LEAD = 0.3
 SIDE_SLEW = 0.1
@@ -33,7 +33,7 @@ RECHARGE = 1.5
 WINDOW = 1.0
 TAIL = 0.1
 
-# Time steps of the arc runs and of the charge runs. A 10 ps step keeps every delay
+# time steps of the arc runs and of the charge runs. A 10 ps step keeps every delay
 # within 1 ps of a 1 ps step, where 20 ps was up to 4 ps off.
 STEP = "10p"
 COARSE = "50p"
@@ -162,7 +162,7 @@ def pwl(initial, edges, vdd):
 def deck(title, target, corner, copies, stop=None, step=STEP):
     """one copy of the cell per Copy, each with its own supply, sources and load; without a stop, a DC point"""
 
-    # Decks of many copies need up to about 700 Newton steps to their DC point. With the
+    # decks of many copies need up to about 700 Newton steps to their DC point. With the
     # default of 100 ngspice falls back to gmin stepping and logs it as failed.
     lines = [f"* {title}", spice.header(corner), ".option itl1=2000", f".include {target.netlist}", "Vhigh high 0 {vdd}"]
     for copy in copies:
@@ -195,7 +195,7 @@ def build_job(target, corner, name, title, copies, read, stop=None, step=STEP):
 
 # arcs
 
-# The latch output starts at the other rail through .ic (held). Inputs in falling drop
+# the latch output starts at the other rail through .ic (held). Inputs in falling drop
 # in precharge before the clock edge, and with cycle the clock returns after the edge.
 @dataclass(frozen=True)
 class Arc:
@@ -310,7 +310,7 @@ def table_job(target, corner, arc, name):
 
 # side states
 
-# Every input high is a legal state before a domino clock fall and the slowest by about
+# every input high is a legal state before a domino clock fall and the slowest by about
 # 4%, although signoff's own search stops at all inputs but one high.
 def candidates(data, edge):
     """each input high alone, and for a fall also each input low with the rest high, and all high"""

@@ -13,7 +13,7 @@ from dikeep.template import METAL1_TEXT
 # one slew for data and clock, so every constraint is a 1 by 1 table
 SLEW = 0.1
 
-# The specification's reference load. Below about 10 fF the FVCDK-SS OUT lifts past
+# the specification's reference load. Below about 10 fF the FVCDK-SS OUT lifts past
 # 10% of VDD at every CLK rise after an input was high in precharge, whatever the
 # data timing, because FOOT shares its charge with OUT through MISO and MON.
 LOAD = 0.02
@@ -28,7 +28,7 @@ SPREAD = 0.01
 STEPS = 12
 SPAN = (-1.0, 1.0)
 
-# Times in ns. A run opens in an evaluation of 0 with every input low, and the clock
+# times in ns. A run opens in an evaluation of 0 with every input low, and the clock
 # phases last 2 ns. Before a rising edge the data input rises soon after CLK falls,
 # and FOOT charges through it for the rest of the precharge, so a longer phase would
 # make the measured setup less strict. OUT must reach a new rail within one phase of
@@ -41,7 +41,7 @@ STEP = 0.005
 LONGEST_STEP = 0.05
 RAMP = SLEW / 0.6
 
-# Searches of each model, as (timing type, data edge, OUT held before the edge).
+# searches of each model, as (timing type, data edge, OUT held before the edge).
 # The latch holds either level through precharge, and a held 1 that must fall at
 # CLK rise is the stricter case of its setup_rising. A rising input after CLK falls
 # is checked on the domino gates and searched only where it disturbs OUT. A falling
@@ -165,7 +165,7 @@ def bench(title, cell, netlist, corner, pin, clock, wave, probe, start, stop):
     else:
         measure = f"meas tran level {probe} v(out) from={max(start, 0.0):.6g}n to={stop:.6g}n"
 
-    # Every run opens with CLK high, where the keeper loop can defeat the first operating
+    # every run opens with CLK high, where the keeper loop can defeat the first operating
     # point. The error control is tightened in place of a small fixed step, which finds a
     # glitch peak as a 1 ps step does in half the time of a 5 ps one. The run goes a
     # little past the probe, because a find at the very end can fail.

@@ -133,7 +133,7 @@ def workers():
 SLOTS = threading.BoundedSemaphore(workers())
 
 
-# Each job is (deck, folder, expected names), and results keep the order of the jobs.
+# each job is (deck, folder, expected names), and results keep the order of the jobs.
 # With keep_going a failed run gives its SpiceError in place of its figures.
 def run_all(jobs, count=None, keep_going=False):
     def one(job):

@@ -90,7 +90,7 @@ def module(cell, library_cell, library_path):
     return lines + ["  specify"] + delays + checks + ["  endspecify", "endmodule", ""]
 
 
-# A pair of setup and hold on the same edges is one $setuphold, which takes negative limits.
+# a pair of setup and hold on the same edges is one $setuphold, which takes negative limits.
 # A lone negative setup stays a $setup, because a $setuphold would add a hold of 0 that
 # Liberty does not state, and Icarus reads the negative limit.
 def timing_check(port, key, limits, name):

@@ -187,7 +187,7 @@ def test_cell_json_reads_back(tmp_path, monkeypatch):
     assert len(data["leakage"]) >= 3 and data["leakage_average"] > 0
 
 
-# Stands in for signoff's arcs item of this table, whose sampled side states at tt hold
+# stands in for signoff's arcs item of this table, whose sampled side states at tt hold
 # no single input high. The extracted netlist comes from make, so this runs after it.
 def clock_rise(high, folder):
     netlist = ROOT / "build" / "extracted" / "dikeep_or8_gpk_1.spice"

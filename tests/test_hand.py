@@ -41,7 +41,7 @@ class Card:
         return EPSILON_OXIDE * self.overlap / self.oxide
 
 
-# The kit's hv PSP model cards (sg13g2_hv_nmos_psp, sg13g2_hv_pmos_psp) at mos_tt, where
+# the kit's hv PSP model cards (sg13g2_hv_nmos_psp, sg13g2_hv_pmos_psp) at mos_tt, where
 # every corner factor is 1, with pre_layout = 0 as the extracted netlist sets it:
 # toxo = toxovo, lov less 10 nm (nmos) or 24 nm (pmos), and cjorbot, cjorsti, cjorgat
 # with their vbir and p values for the bottom, isolation edge and gate edge.
@@ -149,7 +149,7 @@ def test_spice_a0_capacitance_by_hand(tmp_path):
     assert within(capacitance, hand), (capacitance, hand)
 
 
-# Clock energy over one cycle with A0 high and no load. The precharge draws from VDD
+# clock energy over one cycle with A0 high and no load. The precharge draws from VDD
 # the charge of DYN (0 to VDD), of FOOT (0 to VDD less an nmos threshold, through
 # XMA0) and of KX (back up from near a pmos threshold, through XMK1):
 #   Cox of the pmos = 3.9 x 8.854e-12 / 6.945 nm = 4.972 fF/um2
@@ -204,7 +204,7 @@ def characterised():
     return json.loads(path.read_text())
 
 
-# The Liberty figure of A0 is the mean charge over swing of four edges, two with CLK low
+# the Liberty figure of A0 is the mean charge over swing of four edges, two with CLK low
 # and two with CLK high. With CLK high the channel forms and the whole gate counts
 # (4.045 fF above). With CLK low FOOT floats and follows A0 up through XMA0, so the pin
 # sees little more than its overlap and wiring:
@@ -223,7 +223,7 @@ def test_liberty_a0_capacitance_by_hand():
     assert within(liberty, hand), (liberty, hand)
 
 
-# The Liberty CLK rise energy at 50 ps and 2 fF (the load's C V^2 taken off) against
+# the Liberty CLK rise energy at 50 ps and 2 fF (the load's C V^2 taken off) against
 # the second simulation of the clock cycle above, one cell with no load and A0 high.
 def test_liberty_clock_rise_energy_by_second_simulation(clock_cycle):
     data = characterised()
