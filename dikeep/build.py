@@ -17,6 +17,7 @@ def library(folder="cells"):
 
 def generate(name, folder="cells", template=HV, placement_work=None, routing_work=None):
     cell = schematic.load(name, folder)
+    dynamic = []
     if cell.kind == "fill":
         canvas, width = draw.filler(name, cell.width_sites, template)
     elif cell.kind == "tap":
@@ -24,11 +25,13 @@ def generate(name, folder="cells", template=HV, placement_work=None, routing_wor
     else:
         columns = place.place(cell, template, placement_work)
         plan = geometry.build(cell, columns, template)
-        work = routing_work if routing_work is not None else cell.work.get("routing", 10.0)
-        routed = route.route(plan, template, work)
+        work = routing_work if routing_work is not None else cell.work.get("routing", route.WORK)
+        routed = route.route(plan, template, work, cell.work.get("rounds", route.ROUNDS), cell.work.get("pool", route.POOL))
         canvas, width = draw.logic(plan, routed, template)
+        metal = draw.metal1_shapes(plan, routed, template)
+        dynamic = [shape for net in plan.dynamic for shape in metal.get(net, [])]
     draw.check_areas(canvas, template)
-    text = lef.macro(canvas, width, cell.kind, cell.pins, template)
+    text = lef.macro(canvas, width, cell.kind, cell.pins, template, dynamic)
     canvas.finish()
     return canvas, text
 

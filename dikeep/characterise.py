@@ -23,11 +23,12 @@ LOADS = (0.002, 0.008, 0.024, 0.064)
 PROBE = (1, 2)
 
 # times in ns. SETTLE follows the measured edge and RECHARGE the latch clock's return,
-# and a run stops TAIL after the last copy ends.
+# and a run stops TAIL after the last copy ends. The OUT fall of OR16 FVCDK-SS into
+# 64 fF at ss was still 3.1% of VDD above VSS 3.5 ns after the edge, hence 5 ns.
 LEAD = 0.3
 SIDE_SLEW = 0.1
 GAP = 0.5
-SETTLE = 3.5
+SETTLE = 5.0
 PROBE_SETTLE = 2.5
 RECHARGE = 1.5
 WINDOW = 1.0

@@ -119,20 +119,11 @@ def logic(plan, routed, template=HV):
             canvas.add(layers.CONT, square(strip.x, cy, template.contact))
 
     # gate poly and contacts
-    for index, gate in enumerate(plan.gates):
-        column, row = routed.contacts[index]
-        cy = y(row)
-        pad = template.contact / 2 + template.contact_poly_enclosure
-        for finger in gate.fingers:
-            if finger.kind == "n":
-                low = template.nmos_bottom - template.poly_endcap
-                high = max(template.nmos_bottom + finger.width + template.poly_endcap, cy + pad)
-            else:
-                bottom = template.pmos_top - finger.width - template.poly_endcap
-                low = min(bottom, cy - pad)
-                high = template.pmos_top + template.poly_endcap
-            canvas.add(layers.GATPOLY, box(gate.x - finger.length / 2, low, gate.x + finger.length / 2, high))
-        canvas.add(layers.CONT, square(x[column], cy, template.contact))
+    for shapes in gate_poly(plan, routed, template).values():
+        for shape in shapes:
+            canvas.add(layers.GATPOLY, shape)
+    for index, (column, row) in routed.contacts.items():
+        canvas.add(layers.CONT, square(x[column], y(row), template.contact))
 
     for nodes in routed.access.values():
         for (column, row) in nodes:
@@ -143,22 +134,12 @@ def logic(plan, routed, template=HV):
     for shapes in nets.values():
         for shape in shapes:
             canvas.add(layers.METAL1, shape)
-    half = template.metal2_width / 2
-    for net, pairs in routed.metal2.items():
-        for (a, b) in pairs:
-            canvas.add(layers.METAL2, box(x[a[0]] - half, y(a[1]) - half, x[b[0]] + half, y(b[1]) + half))
-    # metal2 enclosure of each via, with an endcap along its wires and flush at the sides to avoid notches
-    length = template.via_metal2_length
+    for shapes in metal2_shapes(plan, routed, template).values():
+        for shape in shapes:
+            canvas.add(layers.METAL2, shape)
     for net, nodes in routed.vias.items():
-        pairs = routed.metal2.get(net, [])
         for (i, k) in nodes:
             canvas.add(layers.VIA1, square(x[i], y(k), template.via1))
-            across = any((i, k) in pair and pair[0][1] == pair[1][1] for pair in pairs)
-            along = any((i, k) in pair and pair[0][0] == pair[1][0] for pair in pairs)
-            if across or not along:
-                canvas.add(layers.METAL2, box(x[i] - length / 2, y(k) - half, x[i] + length / 2, y(k) + half))
-            if along or not across:
-                canvas.add(layers.METAL2, box(x[i] - half, y(k) - length / 2, x[i] + half, y(k) + length / 2))
 
     # pins
     for pin in plan.pins:
@@ -172,6 +153,23 @@ def logic(plan, routed, template=HV):
     return canvas, width
 
 
+# each gate's poly reaches from its fingers to its contact
+def gate_poly(plan, routed, template=HV):
+    pad = template.contact / 2 + template.contact_poly_enclosure
+    nets = {}
+    for index, gate in enumerate(plan.gates):
+        contact = template.track_y(routed.contacts[index][1])
+        for finger in gate.fingers:
+            if finger.kind == "n":
+                low = template.nmos_bottom - template.poly_endcap
+                high = max(template.nmos_bottom + finger.width + template.poly_endcap, contact + pad)
+            else:
+                low = min(template.pmos_top - finger.width - template.poly_endcap, contact - pad)
+                high = template.pmos_top + template.poly_endcap
+            nets.setdefault(gate.net, []).append(box(gate.x - finger.length / 2, low, gate.x + finger.length / 2, high))
+    return nets
+
+
 def metal1_shapes(plan, routed, template=HV):
     x = plan.xs
     y = template.track_y
@@ -181,8 +179,9 @@ def metal1_shapes(plan, routed, template=HV):
         if strip.contacts:
             nets.setdefault(strip.net, []).append(box(strip.x - half, strip.bottom, strip.x + half, strip.top))
     for index, gate in enumerate(plan.gates):
-        column, row = routed.contacts[index]
-        nets.setdefault(gate.net, []).append(square(x[column], y(row), template.contact_pad))
+        if index in routed.contacts:
+            column, row = routed.contacts[index]
+            nets.setdefault(gate.net, []).append(square(x[column], y(row), template.contact_pad))
     for net, nodes in routed.access.items():
         for (column, row) in nodes:
             nets.setdefault(net, []).append(square(x[column], y(row), template.contact_pad))
@@ -192,6 +191,34 @@ def metal1_shapes(plan, routed, template=HV):
     for net, nodes in routed.vias.items():
         for (i, k) in nodes:
             nets.setdefault(net, []).append(square(x[i], y(k), template.via_pad))
+    for net, points in routed.landings.items():
+        for (px, py) in points:
+            nets.setdefault(net, []).append(square(px, py, template.via_pad))
+    for net, patches in routed.patches.items():
+        for patch in patches:
+            nets.setdefault(net, []).append(box(*patch))
+    return nets
+
+
+# the Metal2 of each via has an endcap along its wires and is flush at the sides, to avoid notches
+def metal2_shapes(plan, routed, template=HV):
+    x = plan.xs
+    y = template.track_y
+    half = template.metal2_width / 2
+    length = template.via_metal2_length
+    nets = {}
+    for net, pairs in routed.metal2.items():
+        for (a, b) in pairs:
+            nets.setdefault(net, []).append(box(x[a[0]] - half, y(a[1]) - half, x[b[0]] + half, y(b[1]) + half))
+    for net, nodes in routed.vias.items():
+        pairs = routed.metal2.get(net, [])
+        for (i, k) in nodes:
+            across = any((i, k) in pair and pair[0][1] == pair[1][1] for pair in pairs)
+            along = any((i, k) in pair and pair[0][0] == pair[1][0] for pair in pairs)
+            if across or not along:
+                nets.setdefault(net, []).append(box(x[i] - length / 2, y(k) - half, x[i] + length / 2, y(k) + half))
+            if along or not across:
+                nets.setdefault(net, []).append(box(x[i] - half, y(k) - length / 2, x[i] + half, y(k) + length / 2))
     return nets
 
 

@@ -47,6 +47,7 @@ class Plan:
     gap_rows: list
     dynamic: list
     pins: dict
+    bus: list = field(default_factory=list)
 
 
 def snap(value):
@@ -213,7 +214,7 @@ def build(cell, columns, template=HV):
                 polys.append((c, f))
 
     return Plan(cell.name, width, xs, gates, strips, actives, polys, snap(nmos_top), snap(pmos_bottom), gap_rows,
-                list(cell.dynamic), dict(cell.pins))
+                list(cell.dynamic), dict(cell.pins), list(cell.order.get("bus", [])))
 
 
 def _strip(net, kind, column, x, bottom, top, template):

@@ -15,7 +15,9 @@ RECIPE_KEYS = {"kind", "pins", "dynamic", "width_sites", "fold", "work", "order"
 LOGIC_KEYS = ("dynamic", "fold", "work", "order", "model")
 MODEL_KEYS = ("type", "clock", "logic")
 MODEL_TYPES = ("domino", "latch")
-WORK_KEYS = ("placement", "routing")
+WORK_KEYS = ("placement", "routing", "rounds", "pool")
+# routing rounds and trees kept a net, bounded to hold the build time
+COUNTS = {"rounds": 100, "pool": 500}
 ORDER_KEYS = ("bus", "alone", "spare_tracks", "spare_columns")
 
 # ngspice scale factors, meg and mil ahead of m
@@ -316,7 +318,10 @@ def take_recipe(cell, recipe, where):
     for key, value in work.items():
         if key not in WORK_KEYS:
             refuse(f"[work] {key}", value, f"not a key of [work] ({', '.join(WORK_KEYS)})")
-        if not real(value) or value <= 0:
+        if key in COUNTS:
+            if not whole(value) or not 1 <= value <= COUNTS[key]:
+                refuse(f"[work] {key}", value, f"must be a whole number from 1 to {COUNTS[key]}")
+        elif not real(value) or value <= 0:
             refuse(f"[work] {key}", value, "must be a positive number")
 
     order = table("order")

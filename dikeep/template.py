@@ -64,6 +64,9 @@ class Template:
     active_extension: float = 0.23
     metal1_width: float = 0.16
     metal1_space: float = 0.18
+    # M1.e, for Metal1 wider than 0.15 along a run of more than 1.0
+    metal1_wide_space: float = 0.22
+    metal1_wide_run: float = 1.0
     metal1_endcap: float = 0.05
     via1: float = 0.19
     via1_space: float = 0.22
@@ -85,7 +88,8 @@ class Template:
     # tap policy
     tap_width_sites: int = 2
     tap_distance: float = 40.0
-    # the tap cell's tie columns keep this distance from its side edges
+    # the tap cell's tie columns keep this distance from its side edges, so the pSD of
+    # two abutted taps' P+ columns stays pSD.b (0.31) apart. At 0.115 it was 0.17.
     tap_inset: float = 0.20
 
     @property

@@ -39,6 +39,11 @@ The widths are the SIZE lines of the committed LEF files. The areas are signoff'
      - 1
      - 20.16 x 7.56
      - 152.41
+   * - dikeep_or16_fvcdkss_1
+     - OUT follows A0 | ... | A15 while CLK is high and holds while CLK is low
+     - 1
+     - 25.92 x 7.56
+     - 195.96
    * - dikeep_tap_1
      - N+ and P+ tie column, no logic
      - none
@@ -65,7 +70,7 @@ The widths are the SIZE lines of the committed LEF files. The areas are signoff'
      - 3.84 x 7.56
      - 29.03
 
-The other cells of the first release are not drawn yet. The OR16 FVCDK-SS cell has a schematic and a trial recipe under ``tests/cases/trials`` but does not route yet (``test_or16_fvcdkss_routes``, a listed miss).
+The other cells of the first release are not drawn yet.
 
 Ports
 -----
@@ -125,6 +130,10 @@ The kit areas are computed from the SIZE lines of the kit's LEF as the sum over 
      - 152.41
      - 5 x sg13g2_or4_1, sg13g2_and2_1
      - 81.65
+   * - dikeep_or16_fvcdkss_1
+     - 195.96
+     - 5 x sg13g2_or4_1, sg13g2_dlhq_1
+     - 103.42
    * - dikeep_tap_1
      - 7.26
      - no separate tap cell

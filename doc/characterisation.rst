@@ -97,39 +97,54 @@ signoff simulates a constraint again only where the order of data and clock chan
      - ff (ns)
    * - dikeep_or8_gpk_1
      - setup_rising (fall)
-     - -0.2866
-     - -0.4340
-     - -0.2231
+     - -0.2993
+     - -0.4550
+     - -0.2324
    * - dikeep_or8_fvcdk_1
      - setup_rising (fall)
-     - -0.2578
-     - -0.3862
-     - -0.2016
+     - -0.2729
+     - -0.4106
+     - -0.2124
    * - dikeep_or16_gpk_1
      - setup_rising (fall)
-     - -0.3457
-     - -0.5292
-     - -0.2656
+     - -0.3603
+     - -0.5537
+     - -0.2763
    * - dikeep_or16_fvcdk_1
      - setup_rising (fall)
-     - -0.3085
-     - -0.4682
-     - -0.2377
+     - -0.3452
+     - -0.5283
+     - -0.2646
    * - dikeep_or8_fvcdkss_1
      - setup_falling (rise)
-     - 0.3052
-     - 0.5308
-     - 0.2247
+     - 0.3301
+     - 0.5762
+     - 0.2417
    * - dikeep_or8_fvcdkss_1
      - hold_falling (rise)
-     - -0.1494
-     - -0.2329
-     - -0.1127
+     - -0.1577
+     - -0.2460
+     - -0.1186
    * - dikeep_or8_fvcdkss_1
      - setup_rising (fall)
-     - -0.1708
-     - -0.2299
-     - -0.1342
+     - -0.1752
+     - -0.2333
+     - -0.1381
+   * - dikeep_or16_fvcdkss_1
+     - setup_falling (rise)
+     - 0.3941
+     - 0.6856
+     - 0.2818
+   * - dikeep_or16_fvcdkss_1
+     - hold_falling (rise)
+     - -0.1821
+     - -0.2900
+     - -0.1357
+   * - dikeep_or16_fvcdkss_1
+     - setup_rising (fall)
+     - -0.2060
+     - -0.2548
+     - -0.1635
 
 The constraint tables are 1 by 1, so a load far from 20 fF moves the true boundary. At 2 fF the GPK setup is -0.2583 ns (against -0.2866 ns at 20 fF), the FVCDK-SS hold -0.123 ns (against -0.149 ns), and the FVCDK-SS setup_falling 0.239 ns (against 0.305 ns), and the latter grows with load. Below about 10 fF the FVCDK-SS OUT rises past 10% of VDD at every CLK rise that follows a precharge in which an input was high, whatever the data timing, because FOOT shares its charge with OUT through MISO and MON. Its setup_rising therefore does not exist at the smallest load of the tables.
 
@@ -176,39 +191,46 @@ The table gives each cell's figures at 0.2 ns of input slew and 24 fF, a grid po
      - CLK capacitance (fF)
    * - dikeep_or8_gpk_1
      - tt / ss / ff
-     - 486.7 / 774.8 / 360.9
-     - 749.7 / 1134 / 579.4
-     - 486.6 / 747.5 / 374.0
-     - 2.6 / 2.5 / 2.6
-     - 8.2 / 7.9 / 8.5
+     - 507.0 / 807.7 / 375.6
+     - 769.6 / 1169 / 593.2
+     - 504.5 / 777.6 / 386.6
+     - 3.0 / 3.0 / 3.1
+     - 9.1 / 8.7 / 9.4
    * - dikeep_or8_fvcdk_1
      - tt / ss / ff
-     - 439.3 / 696.3 / 323.3
-     - 742.9 / 1123 / 574.9
-     - 443.5 / 671.8 / 344.1
-     - 2.7 / 2.7 / 2.8
-     - 8.2 / 7.8 / 8.4
+     - 460.9 / 730.7 / 339.2
+     - 765.4 / 1162 / 590.6
+     - 457.6 / 695.5 / 354.0
+     - 2.7 / 2.6 / 2.7
+     - 9.3 / 8.9 / 9.5
    * - dikeep_or8_fvcdkss_1
      - tt / ss / ff
-     - 434.3 / 699.7 / 314.6
-     - 483.4 / 776.7 / 350.1
-     - 457.8 / 695.1 / 354.5
-     - 2.7 / 2.7 / 2.8
-     - 13.3 / 12.7 / 13.7
+     - 463.8 / 747.9 / 335.8
+     - 491.2 / 792.2 / 354.8
+     - 486.9 / 743.7 / 375.2
+     - 2.7 / 2.6 / 2.8
+     - 13.9 / 13.4 / 14.4
    * - dikeep_or16_gpk_1
      - tt / ss / ff
-     - 570.6 / 914.4 / 421.1
-     - 1095 / 1679 / 834.0
-     - 548.0 / 853.8 / 416.3
-     - 2.7 / 2.6 / 2.8
-     - 8.9 / 8.5 / 9.2
+     - 598.2 / 960.0 / 440.9
+     - 1116 / 1713 / 848.9
+     - 575.6 / 899.6 / 435.8
+     - 2.8 / 2.7 / 2.9
+     - 10.6 / 10.2 / 10.9
    * - dikeep_or16_fvcdk_1
      - tt / ss / ff
-     - 515.1 / 819.7 / 380.4
-     - 1088 / 1662 / 830.9
-     - 497.8 / 765.4 / 381.8
-     - 2.7 / 2.6 / 2.8
-     - 9.0 / 8.6 / 9.3
+     - 575.1 / 917.4 / 424.1
+     - 1150 / 1767 / 874.6
+     - 548.1 / 849.3 / 417.3
+     - 2.7 / 2.5 / 2.8
+     - 11.9 / 11.3 / 12.2
+   * - dikeep_or16_fvcdkss_1
+     - tt / ss / ff
+     - 528.7 / 853.7 / 383.4
+     - 558.5 / 899.0 / 412.2
+     - 535.9 / 827.6 / 409.4
+     - 2.4 / 2.3 / 2.5
+     - 16.9 / 15.9 / 17.3
 
 Run time
 --------

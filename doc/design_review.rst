@@ -58,7 +58,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - In a 6.72 um row the gap between N and P active holds only two Metal1 rows. Gate contacts must sit there, the tracks next to the rails are 0.12 um from them, and a dynamic net kept 0.42 um from its neighbours by DN.1 blocks the other row.
      - medium
      - The template is 7.56 um high with three Metal1 rows in the gap. DN.1 applies only to parallel runs over 1 um. The height is fixed from trial layouts of an OR16 and a latch.
-     - The height trial in "Row template" (Height trial) routed the OR16 GPK cell at 7.56 um, and the latch trial does not route yet. Open item: ``brief:view:template``.
+     - The height trial in "Row template" (Height trial): the OR16 GPK cell and the static latch both route at 7.56 um and pass signoff's drc and lvs (``test_or16_trial_routes``, ``test_latch_trial_routes``).
    * - 10
      - The contacted NMOS pitch is 0.60 + 2 x 0.11 + 0.16 = 0.98 um, 20 nm more than two 0.48 um sites, so a poly grid aligned to the sites wastes a third site per column.
      - medium
@@ -103,7 +103,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - The dynamic-node rules end at the cell edge. A DYN riser of the OR16 FVCDK cell lies under a Metal2 track with no obstruction, so a block net can run 3.36 um along it where DN.2 allows 2.0 um. The FVCDK-SS OUT is dynamic and also a pin, and in a schematic run a held 0 with 5 fF of coupling to an aggressor switching in precharge rose to 0.16 of VDD and took 0.24 ns to recover.
      - medium
      - The LEF carries a Metal2 obstruction over every dynamic Metal1 run longer than DN.2 allows, the block routes FVCDK-SS outputs with a double-spacing non-default rule, the hold and lift benches add a coupled aggressor of the capacitance that the rule allows, and the block check reads the routed DEF.
-     - Not built. Open items: ``brief:rule:dynamic_nodes_block``, ``brief:rule:dynamic_nodes``, ``dikeep:spec:or8_fvcdkss_hold``, ``dikeep:spec:or8_fvcdkss_lift``, ``dikeep:spec:or16_fvcdkss_hold``, ``dikeep:spec:or16_fvcdkss_lift``.
+     - The LEF obstructions over dynamic Metal1 runs longer than 2.0 um (``tests/test_access.py``). Open items: ``brief:rule:dynamic_nodes_block`` (the double-spacing rule of the block), ``brief:rule:dynamic_nodes``, ``dikeep:spec:or8_fvcdkss_hold``, ``dikeep:spec:or8_fvcdkss_lift``, ``dikeep:spec:or16_fvcdkss_hold``, ``dikeep:spec:or16_fvcdkss_lift``.
    * - T1
      - With two copies of each voter rail, a complement copy pushed up 200 ps after CLK rises holds back the reset of the slave, and Q settles 1.05 to 1.21 ns after the strike at tt and 1.79 ns at ss, against 1 ns in the masking row. 906 of 920 strikes were masked at tt in a schematic study.
      - high

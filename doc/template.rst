@@ -91,12 +91,12 @@ Diffusion contacts of signal nets stop 0.31 short of track 2 (nmos) and track 16
 Pins and routing
 ----------------
 
-Every signal pin is a Metal1 run of at least two grid edges, at least 1.04 long, so it crosses two or more Metal2 tracks of 0.48. Pin access from the block's router is proved only when the block is routed (pending row ``dikeep:routed``). Cell-internal Metal2 is written as an obstruction in the LEF. Nets that the recipe marks dynamic (DYN, FOOT, the FVCDK-SS output, latch storage nodes) are held to Metal1 by the router. The other dynamic-node rules have no deck yet (pending row ``brief:rule:dynamic_nodes``).
+Every signal pin is a Metal1 run of two or three grid edges on one track row that carries Via1 pads of 0.31 on two landings (see Pin access and obstructions). The router keeps the spacings of a landing square around its pads, which is stricter than the Euclidean distances of the access check, so every landing it draws passes that check. Pin access from the block's router is proved only when the block is routed (pending row ``dikeep:routed``). Nets that the recipe marks dynamic (DYN, FOOT, the FVCDK-SS output, latch storage nodes) are held to Metal1 by the router. The other dynamic-node rules have no deck yet (pending row ``brief:rule:dynamic_nodes``), and the router does not hold them between the nets of a cell.
 
 Tap policy
 ----------
 
-``dikeep_tap_1`` is two sites wide and holds a full-height P+ tie column from the VSS strip to 2.28 and an N+ tie column from 3.52 to the VDD strip, each contacted to its rail. OpenROAD's tapcell places it at both row ends and every 40 um, which is wider than the widest cell, so placement stays legal. Every cell is self-tied through its strips, so the tap cell only lowers the well and substrate resistance against single-event latch-up.
+``dikeep_tap_1`` is two sites wide and holds a full-height P+ tie column from the VSS strip to 2.28 and an N+ tie column from 3.52 to the VDD strip, each contacted to its rail. Both columns keep 0.20 from the side edges, so that the pSD over the P+ columns of two abutted taps stays 0.34 apart, above pSD.b (0.31). With the 0.115 of the other cells, signoff's abutment check found 16 pSD.b violations between two taps. OpenROAD's tapcell places it at both row ends and every 40 um, which is wider than the widest cell, so placement stays legal. Every cell is self-tied through its strips, so the tap cell only lowers the well and substrate resistance against single-event latch-up.
 
 Height trial
 ------------
@@ -111,6 +111,31 @@ The height of 7.56 was tried with two cells placed and routed by the generator.
    * - ``dikeep_or16_gpk_1`` (16 inputs, footer and output device folded in two)
      - placed and routed, 20.64 wide, seven routing rows (5 to 11) between the device rows. Clean in signoff's drc, abutment, lvs, pex and lef checks (signoff run of commit 2e3c654).
    * - ``dikeep_latch_trial`` (static D latch, ``tests/cases/trials``)
-     - not routed. The router gives each net one trunk track, and the latch's cross-coupled storage nets and its complementary clock gates cross each other in every order, with the storage nets held to Metal1. This fails with or without the dynamic marking, so it is a limit of the router, not of the height.
+     - placed and routed, 7.20 wide, with the storage nets X and XB held to Metal1 and several nets on more than one trunk. Clean in signoff's drc, lvs, lef and pex checks, run on a scratch configuration that lists the trial cells.
 
-The OR16 trial shows that the height holds the widest domino cell of the first release. The latch trial is a listed miss (``test_latch_trial_routes`` in ``tests/test_trial.py``), and the height is not fixed until a latch routes in it. The pending row ``brief:view:template`` stays open for this reason.
+The OR16 trial shows that the height holds the widest domino cell of the first release, and the latch trial that it holds a static storage cell whose cross-coupled nets stay on Metal1 beside complementary clock gates. The latch trial fixed the height at 7.56 (``test_latch_trial_routes`` in ``tests/test_trial.py``).
+
+Pin access and obstructions
+---------------------------
+
+A block router reaches a signal pin with a Via1 on one of its landings. A landing is a point on a block Metal2 track (x a whole multiple of 0.48 from the cell origin) and on a Metal1 track row (y a whole multiple of 0.42) where every condition below holds. Distances are Euclidean, so other metal off a corner counts by its diagonal distance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - A Metal1 square centred on the point lies wholly inside the pin net's own Metal1
+     - side 0.31 (Via1 0.19 and a Metal1 endcap of 0.06 on each side)
+   * - No Metal1 of another net, supplies included, comes nearer to that square than the Metal1 space
+     - 0.18
+   * - No Metal2 of another net comes nearer than the Metal2 space to a Metal2 square centred on the point
+     - side 0.29, space 0.21
+   * - The Metal1 square keeps the side keep-out from both side edges of the cell
+     - 0.115
+
+Every signal pin must have landings on at least two different tracks. ``python -m dikeep.access build/gds/*.gds`` checks this on the drawn layouts. It finds the nets by connectivity through Metal1, Via1 and Metal2, names them by their Metal1 labels (8/25), and prints each signal pin with its landings and the number of tracks they lie on. It exits 1 when a signal pin has landings on fewer than two tracks, and also when a layout is missing or unreadable, has no cell boundary, has a pin shape (8/2) that no label names, a label off the pin shapes, or two labels on one net.
+
+The LEF is written from the same nets. The PORT of a signal pin contains all Metal1 and Metal2 of its net, and a supply PIN contains its rail alone. Every other piece of Metal1 and Metal2 is written as an obstruction. DN.2 allows a switching net on Metal2 to run at most 2.0 along a dynamic net, so the Metal2 obstruction also covers every part of a dynamic net's Metal1 that belongs to a straight run longer than 2.0 in x or y. The dynamic nets are those of the recipe's ``dynamic`` list (DYN, FOOT and the FVCDK-SS output). A square of 0.71 around every landing (the landing's Metal2 square and the Metal2 space on each side) is left out of this obstruction, around the landings of a dynamic pin too, so that no landing is blocked.
+
+The router draws every signal pin with two landings on two tracks, and ``test_library_pins_have_two_landings`` in ``tests/test_access.py`` checks every library cell with ``dikeep.access``.

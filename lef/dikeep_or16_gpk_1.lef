@@ -14,8 +14,11 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.815 1.945 2.125 2.255 ;
-        RECT 2.125 2.02 3.03 2.18 ;
+        RECT 1.84 3.23 2.1 3.28 ;
+        RECT 1.84 3.28 19.045 3.44 ;
+        RECT 1.84 3.44 2.1 3.49 ;
+        RECT 19.045 3.205 19.835 3.515 ;
+        RECT 19.835 3.28 20.22 3.44 ;
     END
   END CLK
   PIN A0
@@ -23,8 +26,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.83 2.44 7.76 2.6 ;
-        RECT 7.76 2.39 8.02 2.65 ;
+        RECT 6.83 3.7 7.045 3.86 ;
+        RECT 7.045 3.625 7.835 3.935 ;
+        RECT 7.835 3.65 8.02 3.91 ;
     END
   END A0
   PIN A1
@@ -32,8 +36,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.66 2.39 12.92 2.65 ;
-        RECT 12.92 2.44 13.85 2.6 ;
+        RECT 12.66 4.49 12.805 4.75 ;
+        RECT 12.805 4.465 13.595 4.775 ;
+        RECT 13.595 4.54 13.85 4.7 ;
     END
   END A1
   PIN A2
@@ -41,8 +46,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.74 1.97 9 2.23 ;
-        RECT 9 2.02 9.93 2.18 ;
+        RECT 7.81 4.54 8.005 4.7 ;
+        RECT 8.005 4.465 8.795 4.775 ;
+        RECT 8.795 4.49 9 4.75 ;
     END
   END A2
   PIN A3
@@ -50,8 +56,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.67 2.02 15.6 2.18 ;
-        RECT 15.6 1.97 15.86 2.23 ;
+        RECT 15.6 3.65 15.685 3.91 ;
+        RECT 15.685 3.625 16.475 3.935 ;
+        RECT 16.475 3.7 16.79 3.86 ;
     END
   END A3
   PIN A4
@@ -59,8 +66,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.31 3.23 4.57 3.49 ;
-        RECT 4.57 3.28 5.5 3.44 ;
+        RECT 3.87 2.86 5.01 3.02 ;
+        RECT 4.165 2.785 4.955 2.86 ;
+        RECT 4.165 3.02 4.955 3.095 ;
     END
   END A4
   PIN A5
@@ -68,8 +76,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.36 3.7 5.29 3.86 ;
-        RECT 5.29 3.65 5.55 3.91 ;
+        RECT 4.36 4.54 4.645 4.7 ;
+        RECT 4.645 4.465 5.435 4.775 ;
+        RECT 5.435 4.49 5.55 4.75 ;
     END
   END A5
   PIN A6
@@ -77,8 +86,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.78 1.97 7.04 2.23 ;
-        RECT 7.04 2.02 7.97 2.18 ;
+        RECT 6.34 4.54 7.48 4.7 ;
+        RECT 6.565 4.465 7.355 4.54 ;
+        RECT 6.565 4.7 7.355 4.775 ;
     END
   END A6
   PIN A7
@@ -86,8 +96,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.89 3.7 2.82 3.86 ;
-        RECT 2.82 3.65 3.08 3.91 ;
+        RECT 2.38 2.02 3.52 2.18 ;
+        RECT 2.725 1.945 3.515 2.02 ;
+        RECT 2.725 2.18 3.515 2.255 ;
     END
   END A7
   PIN A8
@@ -95,8 +106,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.58 2.39 16.84 2.65 ;
-        RECT 16.84 2.44 17.77 2.6 ;
+        RECT 16.14 4.54 17.28 4.7 ;
+        RECT 16.165 4.465 16.955 4.54 ;
+        RECT 16.165 4.7 16.955 4.775 ;
     END
   END A8
   PIN A9
@@ -104,8 +116,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.63 2.02 17.56 2.18 ;
-        RECT 17.56 1.97 17.82 2.23 ;
+        RECT 17.56 3.65 17.605 3.91 ;
+        RECT 17.605 3.625 18.395 3.935 ;
+        RECT 18.395 3.7 18.75 3.86 ;
     END
   END A9
   PIN A10
@@ -113,8 +126,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.79 2.44 9.72 2.6 ;
-        RECT 9.72 2.39 9.98 2.65 ;
+        RECT 9.72 4.49 9.925 4.75 ;
+        RECT 9.925 4.465 10.715 4.775 ;
+        RECT 10.715 4.54 10.91 4.7 ;
     END
   END A10
   PIN A11
@@ -122,8 +136,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.62 2.39 14.88 2.65 ;
-        RECT 14.88 2.44 15.81 2.6 ;
+        RECT 14.18 4.54 15.32 4.7 ;
+        RECT 14.245 4.465 15.035 4.54 ;
+        RECT 14.245 4.7 15.035 4.775 ;
     END
   END A11
   PIN A12
@@ -131,8 +146,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.61 3.7 18.54 3.86 ;
-        RECT 18.54 3.65 18.8 3.91 ;
+        RECT 18.54 1.97 18.565 2.23 ;
+        RECT 18.565 1.945 19.355 2.255 ;
+        RECT 19.355 2.02 19.73 2.18 ;
     END
   END A12
   PIN A13
@@ -140,8 +156,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.75 2.44 11.68 2.6 ;
-        RECT 11.68 2.39 11.94 2.65 ;
+        RECT 11.24 4.54 12.38 4.7 ;
+        RECT 11.365 4.465 12.155 4.54 ;
+        RECT 11.365 4.7 12.155 4.775 ;
     END
   END A13
   PIN A14
@@ -149,8 +166,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.7 1.97 10.96 2.23 ;
-        RECT 10.96 2.02 11.89 2.18 ;
+        RECT 10.26 2.86 11.4 3.02 ;
+        RECT 10.405 2.785 11.195 2.86 ;
+        RECT 10.405 3.02 11.195 3.095 ;
     END
   END A14
   PIN A15
@@ -158,8 +176,9 @@ MACRO dikeep_or16_gpk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.71 2.02 13.64 2.18 ;
-        RECT 13.64 1.97 13.9 2.23 ;
+        RECT 13.64 2.81 13.765 3.07 ;
+        RECT 13.765 2.785 14.555 3.095 ;
+        RECT 14.555 2.86 14.83 3.02 ;
     END
   END A15
   PIN OUT
@@ -168,9 +187,16 @@ MACRO dikeep_or16_gpk_1
     PORT
       LAYER Metal1 ;
         RECT 0.42 1.18 0.58 4.54 ;
-        RECT 0.42 4.54 2.82 4.7 ;
-        RECT 1.4 4.7 1.56 6.45 ;
-        RECT 2.82 4.49 3.08 4.75 ;
+        RECT 0.42 4.54 0.91 4.7 ;
+        RECT 0.91 4.54 1.07 4.96 ;
+        RECT 0.91 4.96 2.795 5.12 ;
+        RECT 0.91 6.22 1.285 6.38 ;
+        RECT 1.285 6.145 2.075 6.455 ;
+        RECT 1.4 5.12 1.56 6.145 ;
+        RECT 2.795 4.045 3.105 4.355 ;
+        RECT 2.795 4.885 3.105 5.195 ;
+      LAYER Metal2 ;
+        RECT 2.85 4.055 3.05 5.185 ;
     END
   END OUT
   PIN VDD
@@ -194,67 +220,107 @@ MACRO dikeep_or16_gpk_1
   OBS
     LAYER Metal1 ;
       RECT 0.42 5.38 0.58 7.34 ;
-      RECT 0.86 2.81 1.12 2.86 ;
-      RECT 0.86 2.86 19.08 3.02 ;
-      RECT 0.86 3.02 1.12 3.07 ;
-      RECT 1.325 1.105 1.635 1.415 ;
-      RECT 1.4 0.22 1.56 1.105 ;
-      RECT 1.84 2.81 2.1 2.86 ;
-      RECT 1.84 3.02 2.1 3.07 ;
+      RECT 0.86 1.97 1.12 2.23 ;
+      RECT 0.91 1.6 1.07 1.97 ;
+      RECT 0.91 2.23 1.07 2.44 ;
+      RECT 0.91 2.44 1.07 4.12 ;
+      RECT 0.91 4.12 1.4 4.28 ;
+      RECT 1.07 1.6 3.36 1.76 ;
+      RECT 1.07 2.44 16.14 2.6 ;
+      RECT 1.4 0.22 1.56 1.18 ;
+      RECT 1.4 1.18 1.815 1.34 ;
+      RECT 1.4 4.12 1.56 4.54 ;
+      RECT 1.4 4.54 3.87 4.7 ;
+      RECT 1.815 1.105 2.125 1.415 ;
+      RECT 1.84 4.49 2.1 4.54 ;
+      RECT 1.84 4.7 2.1 4.75 ;
       RECT 2.33 0.71 2.59 0.76 ;
       RECT 2.33 0.76 19.03 0.92 ;
       RECT 2.33 0.92 2.59 0.97 ;
       RECT 2.38 5.38 2.54 7.34 ;
-      RECT 3.31 6.59 3.57 6.64 ;
-      RECT 3.31 6.64 4.8 6.8 ;
-      RECT 3.31 6.8 3.57 6.85 ;
-      RECT 3.36 1.18 3.52 2.86 ;
-      RECT 3.36 4.96 3.52 6.38 ;
+      RECT 3.285 6.145 3.595 6.455 ;
+      RECT 3.36 1.18 3.52 1.76 ;
+      RECT 3.36 4.96 3.52 6.145 ;
       RECT 3.82 0.71 4.08 0.76 ;
       RECT 3.82 0.92 4.08 0.97 ;
-      RECT 3.87 1.18 4.03 1.76 ;
-      RECT 3.87 3.02 4.03 6.38 ;
-      RECT 4.285 4.045 4.595 4.355 ;
-      RECT 4.8 6.59 5.06 6.85 ;
-      RECT 4.85 1.18 5.01 2.86 ;
-      RECT 4.85 4.96 5.01 6.38 ;
+      RECT 3.87 0.97 4.03 1.76 ;
+      RECT 3.87 4.54 4.03 6.64 ;
+      RECT 3.87 6.64 5.99 6.8 ;
+      RECT 4.285 3.625 4.595 3.935 ;
+      RECT 4.285 6.145 4.595 6.22 ;
+      RECT 4.285 6.22 4.595 6.455 ;
+      RECT 4.595 6.22 5.01 6.38 ;
+      RECT 4.85 1.18 5.01 2.44 ;
+      RECT 4.85 4.96 5.01 6.22 ;
       RECT 5.78 0.71 6.04 0.76 ;
       RECT 5.78 0.92 6.04 0.97 ;
-      RECT 5.83 1.18 5.99 1.76 ;
-      RECT 6.34 1.18 6.5 2.86 ;
+      RECT 5.83 0.97 5.99 1.76 ;
+      RECT 5.83 6.22 5.99 6.64 ;
+      RECT 5.99 6.22 19.08 6.38 ;
+      RECT 6.34 1.18 6.99 1.34 ;
+      RECT 6.34 1.34 6.5 1.76 ;
+      RECT 6.83 1.34 6.99 2.44 ;
       RECT 7.27 0.71 7.53 0.76 ;
       RECT 7.27 0.92 7.53 0.97 ;
-      RECT 7.32 1.18 7.48 1.76 ;
-      RECT 8.3 1.18 8.46 2.86 ;
+      RECT 7.32 0.97 7.48 1.76 ;
+      RECT 8.3 1.18 8.95 1.34 ;
+      RECT 8.3 1.34 8.46 1.76 ;
+      RECT 8.79 1.34 8.95 2.44 ;
       RECT 9.23 0.71 9.49 0.76 ;
       RECT 9.23 0.92 9.49 0.97 ;
-      RECT 9.28 1.18 9.44 1.76 ;
-      RECT 10.26 1.18 10.42 2.86 ;
+      RECT 9.28 0.97 9.44 1.76 ;
+      RECT 10.26 1.18 10.42 2.44 ;
       RECT 11.19 0.71 11.45 0.76 ;
       RECT 11.19 0.92 11.45 0.97 ;
-      RECT 11.24 1.18 11.4 1.76 ;
-      RECT 12.22 1.18 12.38 2.86 ;
+      RECT 11.24 0.97 11.4 1.76 ;
+      RECT 12.22 1.18 12.38 2.44 ;
       RECT 13.15 0.71 13.41 0.76 ;
       RECT 13.15 0.92 13.41 0.97 ;
-      RECT 13.2 1.18 13.36 1.76 ;
-      RECT 14.18 1.18 14.34 2.86 ;
+      RECT 13.2 0.97 13.36 1.76 ;
+      RECT 14.18 1.18 14.83 1.34 ;
+      RECT 14.18 1.34 14.34 1.76 ;
+      RECT 14.67 1.34 14.83 2.44 ;
       RECT 15.11 0.71 15.37 0.76 ;
       RECT 15.11 0.92 15.37 0.97 ;
-      RECT 15.16 1.18 15.32 1.76 ;
-      RECT 16.14 1.18 16.3 2.86 ;
+      RECT 15.16 0.97 15.32 1.76 ;
+      RECT 16.14 1.18 16.3 2.02 ;
+      RECT 16.14 2.02 16.3 2.6 ;
+      RECT 16.3 2.02 17.61 2.18 ;
       RECT 17.07 0.71 17.33 0.76 ;
       RECT 17.07 0.92 17.33 0.97 ;
-      RECT 17.12 1.18 17.28 1.76 ;
-      RECT 18.1 1.18 18.26 2.86 ;
+      RECT 17.12 0.97 17.28 1.76 ;
+      RECT 17.61 1.6 18.1 1.76 ;
+      RECT 17.61 1.76 17.77 2.18 ;
+      RECT 18.1 1.18 18.26 1.76 ;
       RECT 19.03 0.71 19.29 0.97 ;
-      RECT 19.08 2.86 19.24 6.38 ;
-      RECT 19.495 1.945 19.805 2.255 ;
+      RECT 19.08 5.8 19.24 6.38 ;
       RECT 20.06 0.22 20.22 1.34 ;
       RECT 20.06 5.8 20.22 7.34 ;
     LAYER Metal2 ;
-      RECT 1.38 1.115 1.58 4.3 ;
-      RECT 1.58 4.1 4.585 4.3 ;
-      RECT 1.825 2 19.795 2.2 ;
+      RECT 0.91 1.6 2.525 1.76 ;
+      RECT 0.91 1.76 1.07 2.44 ;
+      RECT 0.91 2.44 2.525 2.455 ;
+      RECT 0.91 2.455 3.715 2.585 ;
+      RECT 0.91 2.585 3.965 2.6 ;
+      RECT 0.91 2.6 1.07 4.28 ;
+      RECT 1.4 4.54 4.03 4.7 ;
+      RECT 1.87 1.115 2.07 1.6 ;
+      RECT 1.87 1.76 2.07 2.44 ;
+      RECT 1.87 2.6 2.07 3.46 ;
+      RECT 2.07 3.26 3.54 3.46 ;
+      RECT 2.33 0.76 19.29 0.92 ;
+      RECT 2.525 1.6 3.52 1.745 ;
+      RECT 3.295 6.2 4.585 6.4 ;
+      RECT 3.34 3.46 3.54 3.88 ;
+      RECT 3.54 3.68 4.585 3.88 ;
+      RECT 3.715 2.44 14.755 2.585 ;
+      RECT 3.87 4.7 4.03 6.2 ;
+      RECT 3.87 6.4 4.03 6.8 ;
+      RECT 4.03 6.64 5.99 6.8 ;
+      RECT 5.155 2.585 10.205 2.6 ;
+      RECT 5.83 6.22 19.24 6.38 ;
+      RECT 11.395 2.585 13.565 2.6 ;
+      RECT 14.755 2.44 16.3 2.6 ;
   END
 END dikeep_or16_gpk_1
 END LIBRARY

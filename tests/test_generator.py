@@ -63,7 +63,7 @@ def test_placement_work_through_generate():
 def test_routing_work_too_small():
     with pytest.raises(route.RoutingError) as failure:
         build.generate(OR2, CASES, routing_work=1e-9)
-    assert str(failure.value) == f"{OR2}: track assignment did not solve within a work limit of 1e-09"
+    assert str(failure.value) == f"{OR2}: the choice of trees did not solve within a work limit of 1e-09"
 
 
 # recipe against schematic
@@ -209,7 +209,7 @@ def test_command_rebuild_identical(tmp_path):
 
 @pytest.mark.parametrize("name, reason", [
     ("dikeep_or2_placement_starved", "placement did not solve within a work limit of 1e-06"),
-    ("dikeep_or2_routing_starved", "track assignment did not solve within a work limit of 1e-09"),
+    ("dikeep_or2_routing_starved", "the choice of trees did not solve within a work limit of 1e-09"),
 ])
 def test_failed_build_leaves_no_view(tmp_path, name, reason):
     for stale in views(tmp_path, name):

@@ -1,40 +1,37 @@
 from pathlib import Path
 
-import pytest
-
-from dikeep import build, route
+from dikeep import access, build
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TRIALS = CASES / "trials"
 
 
+# every signal pin of the drawn cell offers landings on two tracks or more
+def check(name, folder, width, tmp_path):
+    gds, abstract = build.write(name, out=tmp_path, folder=folder)
+    assert f"SIZE {width} BY 7.56" in abstract.read_text()
+    found = access.landings(*access.read(gds))
+    assert found
+    for pin, points in found.items():
+        assert len({x for x, y in points}) >= 2, pin
+
+
 def test_or16_trial_routes(tmp_path):
-    gds, abstract = build.write("dikeep_or16_gpk_1", out=tmp_path, folder=ROOT / "cells")
-    assert gds.stat().st_size > 0
-    assert "SIZE 20.64 BY 7.56" in abstract.read_text()
+    check("dikeep_or16_gpk_1", ROOT / "cells", "20.64", tmp_path)
 
 
-@pytest.mark.xfail(raises=route.RoutingError, strict=True,
-                   reason="listed miss: one trunk a net cannot route the latch's cross-coupled storage and clock nets")
 def test_latch_trial_routes(tmp_path):
-    build.write("dikeep_latch_trial", out=tmp_path, folder=TRIALS)
+    check("dikeep_latch_trial", TRIALS, "7.2", tmp_path)
 
 
-@pytest.mark.xfail(raises=route.RoutingError, strict=True,
-                   reason="listed miss: track assignment is proved infeasible, with or without OUT marked dynamic: "
-                          "with its placement, OUT's n and p diffusions share one column, and a Metal1 connection "
-                          "between them walls DYN off from the gate column of MOP and MON, so no Metal1 route exists")
 def test_or16_fvcdkss_routes(tmp_path):
-    build.write("dikeep_or16_fvcdkss_1", out=tmp_path, folder=TRIALS)
+    check("dikeep_or16_fvcdkss_1", ROOT / "cells", "25.92", tmp_path)
 
 
-@pytest.mark.xfail(raises=route.RoutingError, strict=True,
-                   reason="listed miss: without a spare track, a cell of one gate column has no room for a two-edge input pin beside the output verticals")
 def test_inverter_routes(tmp_path):
-    build.write("dikeep_inv_rated", out=tmp_path, folder=CASES / "generator")
+    check("dikeep_inv_rated", CASES / "generator", "1.92", tmp_path)
 
 
 def test_inverter_routes_with_spare_track(tmp_path):
-    gds, abstract = build.write("dikeep_inv_spare", out=tmp_path, folder=CASES / "generator")
-    assert "SIZE 2.4 BY 7.56" in abstract.read_text()
+    check("dikeep_inv_spare", CASES / "generator", "2.4", tmp_path)

@@ -183,7 +183,62 @@ recipe = '''
 pins = { A = "input", Y = "output" }
 work = { effort = 1 }
 '''
-error = '[work] effort = 1: not a key of [work] (placement, routing)'
+error = '[work] effort = 1: not a key of [work] (placement, routing, rounds, pool)'
+
+[[case]]
+name = "rounds_zero"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { rounds = 0 }
+'''
+error = '[work] rounds = 0: must be a whole number from 1 to 100'
+
+[[case]]
+name = "rounds_limits"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { rounds = 1, pool = 500 }
+'''
+
+[[case]]
+name = "rounds_over"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { rounds = 101 }
+'''
+error = '[work] rounds = 101: must be a whole number from 1 to 100'
+
+[[case]]
+name = "rounds_fraction"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { rounds = 2.5 }
+'''
+error = '[work] rounds = 2.5: must be a whole number from 1 to 100'
+
+[[case]]
+name = "pool_zero"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { pool = 0 }
+'''
+error = '[work] pool = 0: must be a whole number from 1 to 500'
+
+[[case]]
+name = "pool_over"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { rounds = 100, pool = 501 }
+'''
+error = '[work] pool = 501: must be a whole number from 1 to 500'
+
+[[case]]
+name = "pool_text"
+recipe = '''
+pins = { A = "input", Y = "output" }
+work = { pool = "48" }
+'''
+error = '[work] pool = "48": must be a whole number from 1 to 500'
 
 # ordering
 
