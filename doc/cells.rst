@@ -3,7 +3,7 @@ Cells
 
 Every cell is drawn in the row template of the library, 7.56 um high on the 0.48 um site ``dikeep_hv_site``, with sg13_hv_nmos and sg13_hv_pmos devices on thick oxide and a 3.3 V supply. The OR cells are footed domino gates with drive strength 1. Their output inverter is MOP 3.00/0.50 um and MON 1.00/0.60 um, and in FVCDK-SS MON discharges through MISO and the footer.
 
-The widths are the SIZE lines of the committed LEF files. The areas are signoff's lvs figure (``CELL.area_um2``) from ``signoff run signoff/dikeep.toml`` on a clean clone of commit f13963a, and each equals the LEF width times 7.56 um. The LEF files have not changed since that commit.
+The widths are the SIZE lines of the committed LEF files. The areas are signoff's lvs figure (``CELL.area_um2``) from ``signoff run signoff/dikeep.toml`` at commit 12cd958, and each equals the LEF width times 7.56 um.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ The kit areas are computed from the SIZE lines of the kit's LEF as the sum over 
 Delay and energy beside the kit
 -------------------------------
 
-The delays of the dikeep cells are interpolated from the tt Liberty file of commit 0f413c3 at 0.1 ns of input slew and 20 fF, as OpenSTA interpolates them. The kit compositions are timed in OpenSTA 3.1.0 on the kit's typical Liberty file (``sg13g2_stdcell_typ_1p20V_25C.lib``, 1.2 V, 25 C) at the same slew and load, by the study "Kit compositions timed with OpenSTA" (``PDK_ROOT=/opt/pdk sh run.sh`` in ``study/kit_compare``). Energy is the internal energy of the clocked stage, less the load's C V^2, for one evaluation that drives OUT to 1 and the precharge or clock fall that follows. For the GPK and FVCDK cells that is the CLK rise and fall energy of the Liberty file. For FVCDK-SS it is the CLK rise energy, which already holds the recharge of DYN at the next clock fall. For the kit it is the AND2's A to X rise and fall energy, or the latch's GATE to Q rise energy and its GATE pin energy at the clock fall. The OR tree of the kit composition does not switch in such a cycle, while the domino cell's DYN discharges and recharges in every evaluation of 1.
+The delays of the dikeep cells are interpolated from the tt Liberty file of commit 12cd958 at 0.1 ns of input slew and 20 fF, as OpenSTA interpolates them. The kit compositions are timed in OpenSTA 3.1.0 on the kit's typical Liberty file (``sg13g2_stdcell_typ_1p20V_25C.lib``, 1.2 V, 25 C) at the same slew and load, by the study "Kit compositions timed with OpenSTA" (``PDK_ROOT=/opt/pdk sh run.sh`` in ``study/kit_compare``). Energy is the internal energy of the clocked stage, less the load's C V^2, for one evaluation that drives OUT to 1 and the precharge or clock fall that follows. For the GPK and FVCDK cells that is the CLK rise and fall energy of the Liberty file. For FVCDK-SS it is the CLK rise energy, which already holds the recharge of DYN at the next clock fall. For the kit it is the AND2's A to X rise and fall energy, or the latch's GATE to Q rise energy and its GATE pin energy at the clock fall. The OR tree of the kit composition does not switch in such a cycle, while the domino cell's DYN discharges and recharges in every evaluation of 1.
 
 .. list-table::
    :header-rows: 1
@@ -173,46 +173,54 @@ The delays of the dikeep cells are interpolated from the tt Liberty file of comm
      - CLK to OUT fall (ps)
      - Energy (fJ)
    * - dikeep_or8_gpk_1
-     - 446.3
-     - 696.0
-     - 766.5
+     - 466.3
+     - 717.3
+     - 792.6
      - 2 x or4, or2, and2
      - 158.6
      - 139.5
      - 12.2
    * - dikeep_or8_fvcdk_1
-     - 400.2
-     - 690.9
-     - 701.4
+     - 421.9
+     - 715.5
+     - 732.2
      - 2 x or4, or2, and2
      - 158.6
      - 139.5
      - 12.2
    * - dikeep_or8_fvcdkss_1
-     - 404.2
-     - 416.7
-     - 533.2
+     - 433.0
+     - 424.5
+     - 573.4
      - 2 x or4, or2, dlhq
      - 241.8
      - 243.9
      - 27.5
    * - dikeep_or16_gpk_1
-     - 526.7
-     - 1036.6
-     - 1088.3
+     - 554.2
+     - 1058.4
+     - 1133.1
      - 5 x or4, and2
      - 158.6
      - 139.5
      - 12.2
    * - dikeep_or16_fvcdk_1
-     - 473.1
-     - 1031.7
-     - 1023.8
+     - 533.2
+     - 1095.9
+     - 1113.4
      - 5 x or4, and2
      - 158.6
      - 139.5
      - 12.2
+   * - dikeep_or16_fvcdkss_1
+     - 495.5
+     - 488.9
+     - 673.6
+     - 5 x or4, dlhq
+     - 241.8
+     - 243.9
+     - 27.5
 
-For FVCDK-SS and the latch composition the fall column is a CLK rise that takes OUT from 1 to 0, and for the other cells it is the CLK fall. The dikeep cells are 2.5 to 3.4 times slower on the clock rise and take 45 to 90 times the energy. About a factor of 7.6 of the energy is the square of the supply ratio, and the rest is the dynamic node's full swing in every evaluation, the thick-oxide devices at their rated lengths, and the keeper current during evaluation. The domino clock fall is slow because DYN and FOOT recharge through MPRE with every input high in the slowest state.
+For FVCDK-SS and the latch composition the fall column is a CLK rise that takes OUT from 1 to 0, and for the other cells it is the CLK fall. The CLK figures of the OR16 latch composition are those of the OR8 one, since the latch and its load are the same. The dikeep cells are 1.8 to 3.5 times slower on the clock rise and take 21 to 93 times the energy. About a factor of 7.6 of the energy is the square of the supply ratio, and the rest is the dynamic node's full swing in every evaluation, the thick-oxide devices at their rated lengths, and the keeper current during evaluation. The domino clock fall is slow because DYN and FOOT recharge through MPRE with every input high in the slowest state.
 
 No kit cell is copied or renamed. Every library cell is built by the generator from a schematic of the project. signoff's original check compares each drawn cell that contains devices with every kit cell, and the five OR cells pass it. The tap and fill cells contain no device and are not compared by that check.

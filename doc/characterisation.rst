@@ -72,9 +72,9 @@ Models
      -
      -
 
-The side state of each arc is searched at one grid point (0.2 ns, 24 fF) over every single input high and, for the clock fall, every input low with the rest high and all inputs high, and the slowest state is used for the whole table. All inputs high is about 4% slower for the clock fall than any state with one input low. signoff's own search of side states stops at one input low, so its clock fall figures lie 3.5% to 4.9% below the tables, inside its 5%.
+The side state of each arc is searched at one grid point (0.2 ns, 24 fF) over every single input high and, for the clock fall, every input low with the rest high and all inputs high, and the slowest state is used for the whole table. All inputs high is about 4% slower for the clock fall than any state with one input low. signoff's own search of side states stops at one input low, so its clock fall figures lie below the tables, by up to 4.8% in the signoff run of commit 12cd958, inside its 5%.
 
-One input of a symmetric group (A0) is characterised, and its tables serve the others. Every characterisation run repeats a study at tt that simulates each input's arc at the search point, and switches to tables of its own for any input more than 1% from A0. In the run of commit 0f413c3 no input of any cell was more than 0.2% away.
+One input of a symmetric group (A0) is characterised, and its tables serve the others. Every characterisation run repeats a study at tt that simulates each input's arc at the search point, and switches to tables of its own for any input more than 1% from A0. In the run of commit 12cd958 no input of any cell was more than 0.6% away.
 
 Energy per arc is the energy drawn from VDD over the edge and the settling that follows, less the leakage over that time and less the load's C V^2 where VDD charges it. The FVCDK-SS clock rise energy includes the recharge of DYN at the next clock fall, so the whole cycle of the dynamic node is charged to the evaluation that switches OUT. Leakage is taken in three states (CLK low with every input low, CLK high with every input low, CLK high with A0 high), and ``cell_leakage_power`` is their mean. Each input capacitance is the mean charge over swing of four edges, two with CLK low and two with CLK high (for the CLK pin, with A0 low and high).
 
@@ -159,25 +159,25 @@ Figures checked by hand
    * - Figure
      - Hand or second figure
      - Reported
-   * - A0 capacitance, CLK high (channel formed): gate 2.790 fF, overlap 0.501 fF, wiring 0.754 fF
-     - 4.045 fF
-     - 3.31 fF, charge over swing in a run of its own
-   * - A0 capacitance in Liberty, mean of CLK high (4.045 fF) and CLK low (overlap and wiring, 1.255 fF)
-     - 2.650 fF
-     - 2.555 fF
-   * - CLK fall (precharge) energy, A0 high: DYN 20.01 fF over 3.3 V, FOOT 5.40 fF over 2.31 V, KX 0.98 fF over 2.08 V
-     - 266 fJ
-     - 296 fJ, in a run of its own
+   * - A0 capacitance, CLK high (channel formed): gate 2.790 fF, overlap 0.501 fF, wiring 1.200 fF
+     - 4.491 fF
+     - 3.76 fF, charge over swing in a run of its own
+   * - A0 capacitance in Liberty, mean of CLK high (4.491 fF) and CLK low (overlap and wiring, 1.701 fF)
+     - 3.096 fF
+     - 3.048 fF
+   * - CLK fall (precharge) energy, A0 high: DYN 21.44 fF over 3.3 V, FOOT 5.50 fF over 2.31 V, KX 0.99 fF over 2.08 V
+     - 282 fJ
+     - 317 fJ, in a run of its own
    * - CLK rise energy in Liberty at 50 ps and 2 fF, against a second simulation of one cell with no load
-     - 252 fJ
-     - 257 fJ
+     - 255 fJ
+     - 261 fJ
 
-The CLK rise energy cannot be checked against C V^2. OUT's own capacitance of 7.92 fF gives 86 fJ, but the GPK keeper (MK1 and MK2, 2 um each) conducts against the A0 pull-down until OUT rises, and the rise draws about 250 fJ (94 fJ with MK2 held off in a scratch copy). ``test_spice_clock_rise_energy_by_hand`` keeps this case as a listed miss, and the second simulation above stands in for it.
+The CLK rise energy cannot be checked against C V^2. OUT's own capacitance of 8.15 fF gives 89 fJ, but the GPK keeper (MK1 and MK2, 2 um each) conducts against the A0 pull-down until OUT rises, and the rise draws about 255 fJ (94 fJ with MK2 held off, in a scratch copy of the earlier layout). ``test_spice_clock_rise_energy_by_hand`` keeps this case as a listed miss, and the second simulation above stands in for it.
 
 Results
 -------
 
-The table gives each cell's figures at 0.2 ns of input slew and 24 fF, a grid point, from the Liberty files of ``make`` at commit 0f413c3. For FVCDK-SS, CLK fall means the CLK rise that takes a held 1 to 0.
+The table gives each cell's figures at 0.2 ns of input slew and 24 fF, a grid point, from the Liberty files of ``make`` at commit 12cd958. For FVCDK-SS, CLK fall means the CLK rise that takes a held 1 to 0.
 
 .. list-table::
    :header-rows: 1
@@ -235,9 +235,9 @@ The table gives each cell's figures at 0.2 ns of input slew and 24 fF, a grid po
 Run time
 --------
 
-In the run of commit 0f413c3 on 8 cores the characterisation of all ten cells at three corners took 148 s of wall time and about 1130 s of CPU, of which the constraint searches took about 250 s. The extraction takes about 3 s. The stage times on two cores are in "Continuous integration".
+In the run of commit 12cd958 on 8 cores the characterisation of all eleven cells at three corners took 299 s of wall time and 2333 s of CPU. Before the OR16 FVCDK-SS cell joined the library and the settling time grew from 3.5 ns to 5 ns, ten cells took 148 s and about 1130 s (commit 0f413c3), of which the constraint searches took about 250 s. The extraction takes about 3 s. The stage times on two cores are in "Continuous integration".
 
 Sign-off
 --------
 
-signoff's logic, liberty and arcs checks judge these views at every corner. In the signoff run of commit 0f413c3, logic (31 items) and liberty (137 items) pass, and arcs passes 713 of 715 items. The two others are the CLK rise delay and slew of dikeep_or8_gpk_1 at tt. signoff samples the side states of a wide cell, and at tt its sample holds no state with a single input high, so it takes A1 and A5 high (341 ps at 50 ps and 24 fF) as the slowest. One input high gives 459.7 ps in the project's own run (``test_clock_rise_slowest_state_is_one_input``), which the table holds. Both items are on the pending list with reasons that start with ``tool:``.
+signoff's logic, liberty and arcs checks judge these views at every corner. In the signoff run of commit 12cd958, logic (37 items) and liberty (153 items) pass, and arcs passes 969 of 971 items. The two others are the CLK rise delay and slew of dikeep_or8_gpk_1 at tt. signoff samples the side states of a wide cell, and at tt its sample holds no state with a single input high, so it takes a state with two inputs high (A4 and A6, 354 ps at 50 ps and 24 fF) as the slowest. One input high is slower, and the table holds it (479.5 ps). ``test_clock_rise_slowest_state_is_one_input`` simulates both states and compares the table with the single input. Both items are on the pending list with reasons that start with ``tool:``.

@@ -133,13 +133,13 @@ def test_tolerance_limit(ratio, inside):
 #   Cox = 3.9 x 8.854e-12 / 7.4256 nm = 4.650 fF/um2
 #   XMA0 gate, 1.00 um x 0.60 um: 4.650 x 0.60 = 2.790 fF
 #   overlap, lov 53.9 nm over toxovo: 0.2504 fF/um, both edges of 1.00 um: 0.501 fF
-#   Cw on A0, eight capacitors: 0.754 fF
-#   hand total 4.045 fF, against 3.31 fF of charge over swing (0.82 of it), the
+#   Cw on A0: 1.200 fF
+#   hand total 4.491 fF, against 3.76 fF of charge over swing (0.84 of it), the
 #   difference being the depletion capacitance below threshold
 def test_spice_a0_capacitance_by_hand(tmp_path):
     transistors, wires = extracted()
     hand = gate_capacitance(transistors, "A0") + wiring_capacitance(wires, "A0")
-    assert hand == pytest.approx(4.045e-15, rel=0.01)
+    assert hand == pytest.approx(4.491e-15, rel=0.01, abs=0)
 
     vdd = TT.vdd
     figures = simulated("a0_capacitance", [
@@ -154,13 +154,13 @@ def test_spice_a0_capacitance_by_hand(tmp_path):
 # XMA0) and of KX (back up from near a pmos threshold, through XMK1):
 #   Cox of the pmos = 3.9 x 8.854e-12 / 6.945 nm = 4.972 fF/um2
 #   DYN  gates of XMOP (3.00 x 0.50 um) and XMON (1.00 x 0.60 um) 10.25 fF, with
-#        their overlaps 11.07 fF, drains 4.19 fF, Cw 4.75 fF: 20.01 fF at 3.3 V
-#   FOOT drains 3.83 fF at its 2.31 V swing, Cw 1.57 fF: 5.40 fF at 2.31 V
-#   KX   drains 0.94 fF, Cw 0.04 fF: 0.98 fF at 2.08 V
-#   E = 3.3 V x (66.0 + 12.5 + 2.0) fC = 266 fJ, against 296 fJ simulated (1.11)
+#        their overlaps 11.07 fF, drains 4.19 fF, Cw 6.19 fF: 21.44 fF at 3.3 V
+#   FOOT drains 3.83 fF at its 2.31 V swing, Cw 1.67 fF: 5.50 fF at 2.31 V
+#   KX   drains 0.94 fF, Cw 0.05 fF: 0.99 fF at 2.08 V
+#   E = 3.3 V x (70.8 + 12.7 + 2.1) fC = 282 fJ, against 317 fJ simulated (1.12)
 # The CLK rise then charges OUT's own capacitance, gates of XMK1 (2.00 x 0.50 um)
-# with overlaps 5.19 fF, drains 1.19 fF and Cw 1.55 fF, 7.92 fF in all:
-#   E = 7.92 fF x 3.3 V x 3.3 V = 86 fJ, against 252 fJ simulated
+# with overlaps 5.19 fF, drains 1.19 fF and Cw 1.78 fF, 8.15 fF in all:
+#   E = 8.15 fF x 3.3 V x 3.3 V = 89 fJ, against 255 fJ simulated
 @pytest.fixture(scope="module")
 def clock_cycle(tmp_path_factory):
     vdd, half = TT.vdd, 0.05 / 0.6
@@ -182,18 +182,18 @@ def test_spice_precharge_energy_by_hand(clock_cycle):
     swings = {"dyn": vdd, "foot": clock_cycle["foot_high"] - clock_cycle["foot_low"],
               "kx": clock_cycle["kx_high"] - clock_cycle["kx_low"]}
     hand = vdd * sum(net_capacitance(net, swing) * swing for net, swing in swings.items())
-    assert hand == pytest.approx(266e-15, rel=0.03)
+    assert hand == pytest.approx(282e-15, rel=0.03, abs=0)
     energy = -clock_cycle["fall"] * vdd
     assert within(energy, hand), (energy, hand)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the GPK keeper (XMK1 and XMK2, 2 um each) conducts against "
-                   "the A0 pull-down until OUT rises, so the CLK rise draws about 250 fJ at tt against OUT's "
-                   "C V^2 of 86 fJ, and with XMK2 held off it draws 94 fJ")
+                   "the A0 pull-down until OUT rises, so the CLK rise draws about 255 fJ at tt against OUT's "
+                   "C V^2 of 89 fJ (94 fJ with XMK2 held off, in a scratch run of the earlier layout)")
 def test_spice_clock_rise_energy_by_hand(clock_cycle):
     vdd = TT.vdd
     hand = net_capacitance("OUT", vdd) * vdd * vdd
-    assert hand == pytest.approx(86e-15, rel=0.03)
+    assert hand == pytest.approx(89e-15, rel=0.03, abs=0)
     energy = -clock_cycle["rise"] * vdd
     assert within(energy, hand), (energy, hand)
 
@@ -206,17 +206,17 @@ def characterised():
 
 # the Liberty figure of A0 is the mean charge over swing of four edges, two with CLK low
 # and two with CLK high. With CLK high the channel forms and the whole gate counts
-# (4.045 fF above). With CLK low FOOT floats and follows A0 up through XMA0, so the pin
+# (4.491 fF above). With CLK low FOOT floats and follows A0 up through XMA0, so the pin
 # sees little more than its overlap and wiring:
-#   overlap 0.501 fF, Cw 0.754 fF, 1.255 fF
-# The mean of the two, 2.650 fF, is the hand figure of the Liberty value.
+#   overlap 0.501 fF, Cw 1.200 fF, 1.701 fF
+# The mean of the two, 3.096 fF, is the hand figure of the Liberty value.
 def test_liberty_a0_capacitance_by_hand():
     transistors, wires = extracted()
     full = gate_capacitance(transistors, "A0") + wiring_capacitance(wires, "A0")
     channel = sum(CARDS[device.model].cox * device.values["w"] * device.values["l"]
                   for device in transistors if device.gate == "A0")
     bare = full - channel
-    assert bare == pytest.approx(1.255e-15, rel=0.01)
+    assert bare == pytest.approx(1.701e-15, rel=0.01, abs=0)
     hand = (full + bare) / 2
     liberty = characterised()["capacitance"]["A0"] * 1e-12
     assert bare < liberty < full
@@ -230,4 +230,4 @@ def test_liberty_clock_rise_energy_by_second_simulation(clock_cycle):
     row, column = data["slews"].index(0.05), data["loads"].index(0.002)
     liberty = data["arcs"][0]["rise_power"][row][column] * 1e-12
     energy = -clock_cycle["rise"] * TT.vdd
-    assert liberty == pytest.approx(energy, rel=0.1), (liberty, energy)
+    assert liberty == pytest.approx(energy, rel=0.1, abs=0), (liberty, energy)
