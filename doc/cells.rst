@@ -158,7 +158,7 @@ The kit areas are computed from the SIZE lines of the kit's LEF as the sum over 
 Delay and energy beside the kit
 -------------------------------
 
-The delays of the dikeep cells are interpolated from the tt Liberty file of commit 12cd958 at 0.1 ns of input slew and 20 fF, as OpenSTA interpolates them. The kit compositions are timed in OpenSTA 3.1.0 on the kit's typical Liberty file (``sg13g2_stdcell_typ_1p20V_25C.lib``, 1.2 V, 25 C) at the same slew and load, by the study "Kit compositions timed with OpenSTA" (``PDK_ROOT=/opt/pdk sh run.sh`` in ``study/kit_compare``). Energy is the internal energy of the clocked stage, less the load's C V^2, for one evaluation that drives OUT to 1 and the precharge or clock fall that follows. For the GPK and FVCDK cells that is the CLK rise and fall energy of the Liberty file. For FVCDK-SS it is the CLK rise energy, which already holds the recharge of DYN at the next clock fall. For the kit it is the AND2's A to X rise and fall energy, or the latch's GATE to Q rise energy and its GATE pin energy at the clock fall. The OR tree of the kit composition does not switch in such a cycle, while the domino cell's DYN discharges and recharges in every evaluation of 1.
+The delays of the dikeep cells are interpolated from the tt Liberty file of commit 12cd958 at 0.1 ns of input slew and 20 fF, as OpenSTA interpolates them. The kit compositions are timed in OpenSTA 3.1.0 on the kit's typical Liberty file (``sg13g2_stdcell_typ_1p20V_25C.lib``, 1.2 V, 25 C) at the same slew and load, by the study "Kit compositions timed with OpenSTA" (``sh run.sh`` in ``study/kit_compare``, with ``PDK_ROOT`` pointing at the kit). Energy is the internal energy of the clocked stage, less the load's C V^2, for one evaluation that drives OUT to 1 and the precharge or clock fall that follows. For the GPK and FVCDK cells that is the CLK rise and fall energy of the Liberty file. For FVCDK-SS it is the CLK rise energy, which already holds the recharge of DYN at the next clock fall. For the kit it is the AND2's A to X rise and fall energy, or the latch's GATE to Q rise energy and its GATE pin energy at the clock fall. The OR tree of the kit composition does not switch in such a cycle, while the domino cell's DYN discharges and recharges in every evaluation of 1.
 
 .. list-table::
    :header-rows: 1

@@ -148,8 +148,8 @@ signoff simulates a constraint again only where the order of data and clock chan
 
 The constraint tables are 1 by 1, so a load far from 20 fF moves the true boundary. At 2 fF the GPK setup is -0.2583 ns (against -0.2866 ns at 20 fF), the FVCDK-SS hold -0.123 ns (against -0.149 ns), and the FVCDK-SS setup_falling 0.239 ns (against 0.305 ns), and the latter grows with load. Below about 10 fF the FVCDK-SS OUT rises past 10% of VDD at every CLK rise that follows a precharge in which an input was high, whatever the data timing, because FOOT shares its charge with OUT through MISO and MON. Its setup_rising therefore does not exist at the smallest load of the tables.
 
-Figures checked by hand
------------------------
+Figures checked against a calculation
+-------------------------------------
 
 ``tests/test_hand.py`` compares two reported figures of dikeep_or8_gpk_1 at tt with a calculation from the extracted netlist and the kit's hv model cards, to 30%.
 

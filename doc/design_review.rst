@@ -95,7 +95,7 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - The tap distance is derived from the LEF as the widest cell plus a tap, at least 20 um (changed again by T5), and the block build fails where detailed placement finds no legal site.
      - Not built. Open items: ``dikeep:routed``, ``brief:cell:dikeep_tmrdff_1``.
    * - R4
-     - For OUT = CLK & f(A) the order of data and clock never changes the result, so signoff notes the GPK and FVCDK constraints without simulating them. A swapped edge or a value set by hand would pass.
+     - For OUT = CLK & f(A) the order of data and clock never changes the result, so signoff notes the GPK and FVCDK constraints without simulating them. A swapped edge or a value that was never measured would pass.
      - medium
      - The project simulates every domino constraint a second time at one point: the cell works at the stated value and is disturbed 30% short of it. A hold is stated only where a disturbance is found. This, not signoff, covers the constraints of row 5.
      - ``test_spice_measured_setup_verified`` and ``test_spice_wrong_constraint_fails_verification`` in the unit suite (a swapped edge, a doubled value, 0 and the wrong clock edge each fail).

@@ -58,4 +58,10 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `doc/` | row template, cells, CI times, design review |
 | `build/` | GDS, extracted netlists, characterisation runs and sign-off runs, never committed |
 
-The device-rating check runs as `python -m dikeep.rating cells/*.sp`.
+The project's own checks run on their own as well:
+
+| Command | Check |
+|---|---|
+| `python -m dikeep.rating cells/*.sp` | every device is an hv device at its rated gate length, and no supply is above 3.3 V |
+| `python -m dikeep.access build/gds/*.gds` | every signal pin offers two Via1 landings on the block's Metal2 tracks |
+| `python -m dikeep.characterise --corner tt dikeep_or8_gpk_1` | one cell at one corner, into `build/char` |
