@@ -96,14 +96,7 @@ class Target:
 
 
 def subckt_ports(netlist, name):
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no extracted netlist")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise CharacteriseError(f"{path}: no .subckt {name}")
+    return spice.subckt_ports(netlist, name, CharacteriseError)
 
 
 def target(cell, netlist):

@@ -131,15 +131,7 @@ def farthest(layout, pin, inputs):
 
 
 def subckt_ports(netlist, name):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise ConstraintError(f"cannot read {netlist}: {error}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise ConstraintError(f"{netlist}: no .subckt {name}")
+    return spice.subckt_ports(netlist, name, ConstraintError)
 
 
 # decks

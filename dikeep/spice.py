@@ -66,6 +66,19 @@ def corner(name, path=LIMITS):
     raise SpiceError(f"{path}: no corner named {name}")
 
 
+# the port order of a subcircuit in a netlist, refused with the caller's error class
+def subckt_ports(netlist, name, error=SpiceError):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as reason:
+        raise error(f"cannot read {netlist}: {reason}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise error(f"{netlist}: no .subckt {name}")
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
