@@ -1,6 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 SOURCES := $(wildcard cells/*.sp cells/*.toml dikeep/*.py)
 STAMP := build/.layouts
 EXTRACTED := build/.extracted
@@ -14,15 +15,16 @@ TIMED = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s
 
 all: $(BLOCK)
 
-$(PY): requirements.txt
+# the stamp is a plain file, because .venv/bin/python links to the system interpreter and touch would follow the link
+$(INSTALLED): requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -r requirements.txt
-	touch $(PY)
+	touch $(INSTALLED)
 
-venv: $(PY)
+venv: $(INSTALLED)
 
-$(STAMP): $(PY) $(SOURCES)
+$(STAMP): $(INSTALLED) $(SOURCES)
 	@$(call TIMED,$(PY) -m dikeep.build --out build,layouts)
 	touch $(STAMP)
 
@@ -61,7 +63,8 @@ views: $(VIEWS)
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-unit: $(PY)
+# the unit tests read the layouts, extracted netlists, characterisation and routed block in build/
+unit: $(BLOCK)
 	@$(call TIMED,$(PY) -m pytest -q tests,unit tests)
 
 signoff: $(BLOCK)

@@ -1,6 +1,7 @@
 BUILD_DIR ?= ../build
 RESULTS_DIR ?= $(BUILD_DIR)/block
 LIBERTY ?= $(BUILD_DIR)/lib/dikeep_hv_tt_3v30_25c.lib
+CTS_LIBERTY ?= $(BUILD_DIR)/lib/dikeep_hv_ss_3v00_125c.lib
 PYTHON ?= ../.venv/bin/python
 OPENROAD ?= openroad
 KIT_DIR = $(FLOW_HOME)/platforms/ihp-sg13g2
@@ -10,7 +11,7 @@ DRT_ITERATIONS ?= 10
 SPACING_PASSES ?= 3
 THREADS ?= 2
 
-export BUILD_DIR RESULTS_DIR LIBERTY UTILISATION DRT_ITERATIONS SPACING_PASSES THREADS PYTHON
+export BUILD_DIR RESULTS_DIR LIBERTY CTS_LIBERTY UTILISATION DRT_ITERATIONS SPACING_PASSES THREADS PYTHON
 
 FINAL = $(RESULTS_DIR)/6_final
 LOG_DIR = $(RESULTS_DIR)/logs
@@ -49,7 +50,7 @@ $(RESULTS_DIR)/2_floorplan.odb: floorplan.tcl dikeep_readout.v $(COMMON) $(VIEWS
 $(RESULTS_DIR)/3_place.odb: place.tcl $(RESULTS_DIR)/2_floorplan.odb
 	@$(call TIMED,$(call STEP,place),place)
 
-$(RESULTS_DIR)/4_cts.odb: cts.tcl $(RESULTS_DIR)/3_place.odb
+$(RESULTS_DIR)/4_cts.odb: cts.tcl clock_slew.tcl $(RESULTS_DIR)/3_place.odb $(CTS_LIBERTY)
 	@$(call TIMED,$(call STEP,cts),clock tree)
 
 $(RESULTS_DIR)/5_route.odb: route.tcl $(RESULTS_DIR)/4_cts.odb

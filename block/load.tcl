@@ -40,6 +40,32 @@ proc load_stage {odb} {
   source $::rc_script
 }
 
+# the clock limits below are handed to CTS in seconds and farads
+proc liberty_text {liberty} {
+  set handle [open $liberty]
+  set text [read $handle]
+  close $handle
+  if {![regexp {time_unit\s*:\s*"1ns"} $text] || ![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
+    fail "$liberty does not give time in ns and capacitance in pF"
+  }
+  return $text
+}
+
+proc liberty_max_capacitance {text cell} {
+  set start [string first "cell($cell)" $text]
+  if {$start < 0} {
+    fail "no cell $cell in the CTS Liberty file"
+  }
+  set end [string first "\n  cell(" $text [expr {$start + 1}]]
+  if {$end < 0} {
+    set end [string length $text]
+  }
+  if {![regexp {max_capacitance\s*:\s*([0-9.eE+-]+)\s*;} [string range $text $start $end] -> limit]} {
+    fail "$cell has no max_capacitance in the CTS Liberty file"
+  }
+  return $limit
+}
+
 proc um {dbu} {
   return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}]
 }

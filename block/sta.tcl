@@ -5,6 +5,8 @@ foreach name {CORNER LIBERTY NETLIST SPEF SDC} {
   }
 }
 
+source [file join [file dirname [file normalize [info script]]] clock_slew.tcl]
+
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design dikeep_readout
@@ -85,5 +87,14 @@ report_tns -min -digits 3 >> $report
 
 section "violators"
 report_check_types -violators -verbose -format end -digits 3 >> $report
+
+section "clock slew"
+set limit [clock_slew_limit $::env(SDC)]
+set stream [open $report a]
+puts $stream [format "limit %.3f" $limit]
+foreach line [clock_slews $limit] {
+  puts $stream $line
+}
+close $stream
 
 section "end"

@@ -11,7 +11,8 @@ PYTHON ?= python3
 
 LIB_TT := $(LIB_DIR)/dikeep_hv_tt_3v30_25c.lib
 LIB_SS := $(LIB_DIR)/dikeep_hv_ss_3v00_125c.lib
-STA_REPORTS := $(TIMING_DIR)/sta_tt.rpt $(TIMING_DIR)/sta_ss.rpt
+LIB_FF := $(LIB_DIR)/dikeep_hv_ff_3v30_m40c.lib
+STA_REPORTS := $(TIMING_DIR)/sta_tt.rpt $(TIMING_DIR)/sta_ss.rpt $(TIMING_DIR)/sta_ff.rpt
 SDF_FILE := $(TIMING_DIR)/6_final_tt.sdf
 SIM_DIR := $(TIMING_DIR)/sim
 TIMING_CHECK := PYTHONPATH=.. $(PYTHON) -m dikeep.timing
@@ -28,19 +29,25 @@ RUN_STA = mkdir -p $(TIMING_DIR) && \
 timing: $(STA_REPORTS)
 	$(TIMING_CHECK) $(STA_REPORTS)
 
-$(TIMING_DIR)/sta_tt.rpt: $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_TT) sta.tcl
+$(TIMING_DIR)/sta_tt.rpt: $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_TT) sta.tcl clock_slew.tcl
 	@rm -f $@
 	@$(call RUN_STA,tt,$(LIB_TT),$@.part,,$(TIMING_DIR)/sta_tt.log)
 	@mv $@.part $@
 
-$(TIMING_DIR)/sta_ss.rpt: $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_SS) sta.tcl
+$(TIMING_DIR)/sta_ss.rpt: $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_SS) sta.tcl clock_slew.tcl
 	@rm -f $@
 	@$(call RUN_STA,ss,$(LIB_SS),$@.part,,$(TIMING_DIR)/sta_ss.log)
 	@mv $@.part $@
 
+# ff is the corner for hold
+$(TIMING_DIR)/sta_ff.rpt: $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_FF) sta.tcl clock_slew.tcl
+	@rm -f $@
+	@$(call RUN_STA,ff,$(LIB_FF),$@.part,,$(TIMING_DIR)/sta_ff.log)
+	@mv $@.part $@
+
 sdf: $(SDF_FILE)
 
-$(SDF_FILE): $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_TT) sta.tcl
+$(SDF_FILE): $(FINAL_V) $(FINAL_SPEF) $(SDC) $(LIB_TT) sta.tcl clock_slew.tcl
 	@rm -f $@
 	@$(call RUN_STA,tt,$(LIB_TT),,$@.part,$(TIMING_DIR)/sdf_tt.log)
 	@mv $@.part $@

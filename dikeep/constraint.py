@@ -144,36 +144,47 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
 
 
-# one cell with its data input on a wave, the other inputs low, and OUT probed from start to stop
-def bench(title, cell, netlist, corner, pin, clock, wave, probe, start, stop):
+# one cell with its data input on a wave, the other inputs low, and a load in pF on OUT
+def circuit(title, cell, netlist, corner, pin, clock, wave, load):
     ports = subckt_ports(netlist, cell.name)
     nets = {cell.model["clock"]: "clk", pin: "data", output(cell): "out", "VDD": "vdd", "VSS": "0"}
     nets.update({name: "0" for name in data_inputs(cell) if name != pin})
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise ConstraintError(f"{netlist}: port {', '.join(unknown)} of {cell.name} is neither a pin nor a supply")
-    if probe == "end":
-        measure = f"meas tran level find v(out) at={stop:.6g}n"
-    else:
-        measure = f"meas tran level {probe} v(out) from={max(start, 0.0):.6g}n to={stop:.6g}n"
 
     # every run opens with CLK high, where the keeper loop can defeat the first operating
     # point. The error control is tightened in place of a small fixed step, which finds a
-    # glitch peak as a 1 ps step does in half the time of a 5 ps one. The run goes a
-    # little past the probe, because a find at the very end can fail.
-    return "\n".join([
+    # glitch peak as a 1 ps step does in half the time of a 5 ps one.
+    return [
         f"* {title}", spice.header(corner), ".option reltol=1e-4 trtol=1",
         f".include {Path(netlist).resolve()}",
         "Vdd vdd 0 {vdd}", f"Vclk clk 0 {pwl(clock)}", f"Vdata data 0 {pwl(wave)}",
         f"Xcell {' '.join(nets[port] for port in ports)} {cell.name}",
-        f"Cload out 0 {LOAD}p",
-        f".nodeset v(out)={steered(cell, pin, wave[0][1] > 0) * corner.vdd:g}",
+        f"Cload out 0 {load:.6g}p",
+        f".nodeset v(out)={steered(cell, pin, wave[0][1] > 0) * corner.vdd:g}"]
+
+
+# OUT probed from start to stop. The run goes a little past the probe, because a find
+# at the very end can fail.
+def bench(title, cell, netlist, corner, pin, clock, wave, probe, start, stop, load=LOAD):
+    if probe == "end":
+        measure = f"meas tran level find v(out) at={stop:.6g}n"
+    else:
+        measure = f"meas tran level {probe} v(out) from={max(start, 0.0):.6g}n to={stop:.6g}n"
+    return "\n".join([
+        *circuit(title, cell, netlist, corner, pin, clock, wave, load),
         ".control", f"tran {STEP}n {stop + 2 * STEP:.6g}n 0 {LONGEST_STEP}n", measure, "echo out = $&level",
         ".endc", ".end", ""])
 
 
 def holds(level, rail, vdd):
     return abs(level - rail) <= LIMIT * vdd
+
+
+# the rail that OUT must keep or reach in a trial
+def rail(kind, vdd):
+    return vdd if kind[0] == "setup_falling" else 0.0
 
 
 # search
@@ -200,13 +211,14 @@ def trial(kind, time):
     raise ConstraintError(f"no search for {timing}")
 
 
-def works(cell, netlist, corner, kind, pin, time, folder):
+def works(cell, netlist, corner, kind, pin, time, folder, load=LOAD):
     clock, data, probe, start, stop = trial(kind, time)
-    title = f"{cell.name} {kind[0]} {kind[1]} {pin} {time:.6g} ns from CLK, OUT held at {kind[2]}, at {corner.name}"
+    title = (f"{cell.name} {kind[0]} {kind[1]} {pin} {time:.6g} ns from CLK, OUT held at {kind[2]}, "
+             f"at {corner.name}, {load:g} pF")
     vdd = corner.vdd
     deck = bench(title, cell, netlist, corner, pin, [(when, level * vdd) for when, level in clock],
-                 [(when, level * vdd) for when, level in data], probe, start, stop)
-    return holds(spice.run(deck, folder, ["out"])["out"], vdd if kind[0] == "setup_falling" else 0.0, vdd)
+                 [(when, level * vdd) for when, level in data], probe, start, stop, load)
+    return holds(spice.run(deck, folder, ["out"])["out"], rail(kind, vdd), vdd)
 
 
 # least time that works, where attempt(time) is False below it and True above
@@ -223,6 +235,108 @@ def bisect(attempt, span=SPAN, steps=STEPS):
     if high == span[1] or low == span[0]:
         raise ConstraintError(f"OUT does not change from disturbed to working between {span[0]} and {span[1]} ns")
     return high
+
+
+# every search in one ngspice process
+
+# the clock and data corners and the probe window of a trial, flattened in ns and on a
+# 1 V scale, as values at 0 ns with their rates before and after 0 ns
+def motion(kind):
+    def laid_out(time):
+        clock, data, probe, start, stop = trial(kind, time)
+        numbers = [number for point in [*clock, *data] for number in point]
+        return (probe, len(clock), len(data)), [*numbers, max(start, 0.0), stop]
+
+    shape, base = laid_out(0.0)
+    before = [value - moved for value, moved in zip(base, laid_out(-1.0)[1])]
+    after = [moved - value for value, moved in zip(base, laid_out(1.0)[1])]
+
+    # a kink anywhere but 0 ns is refused, because the deck moves each corner along one
+    # line on either side of 0 ns
+    for time in [end * fraction for end in SPAN for fraction in (0.25, 0.5, 0.75, 1.0)]:
+        moved_shape, moved = laid_out(time)
+        rates = before if time < 0 else after
+        if moved_shape != shape or any(abs(value + rate * time - point) > 1e-9
+                                       for value, rate, point in zip(base, rates, moved)):
+            raise ConstraintError(f"the {kind[0]} trial at {time:g} ns does not follow its rates from 0 ns")
+    return shape, base, before, after
+
+
+# the bisection as a loop that alters both sources between tran runs. Each step prints its
+# probed level as levelN and the deck ends on the bracket as low and high.
+def search_deck(title, cell, netlist, corner, kind, pin, load=LOAD):
+    vdd = corner.vdd
+    (probe, clock_length, data_length), base, before, after = motion(kind)
+    clock, data, *_ = trial(kind, 0.0)
+    lines = circuit(title, cell, netlist, corner, pin, [(when, level * vdd) for when, level in clock],
+                    [(when, level * vdd) for when, level in data], load)
+
+    # pwl times in s and levels in V, then the probe window in s. Each number is bracketed,
+    # because compose reads "0 -1e-09" as one difference.
+    scale = [1e-9, vdd] * (clock_length + data_length) + [1e-9, 1e-9]
+    parts = {"clock": slice(0, 2 * clock_length), "data": slice(2 * clock_length, -2), "window": slice(-2, None)}
+    vectors = []
+    for name, part in parts.items():
+        for suffix, values in (("zero", base), ("before", before), ("after", after)):
+            scaled = " ".join(f"({value * factor!r})" for value, factor in zip(values[part], scale[part]))
+            vectors.append(f"compose {name}_{suffix} values {scaled}")
+        vectors.append(f"let {name} = {name}_zero")
+
+    if probe == "end":
+        measure = "meas tran probe$&step find v(out) at=$&stop"
+    else:
+        measure = f"meas tran probe$&step {probe} v(out) from=$&begin to=$&stop"
+
+    # every loop vector is made before the first tran, because a let of a new name after it
+    # lands in that run's plot and is not seen by the next run. A find prints its own
+    # name = value line, and each step measures into a name of its own to keep those
+    # lines apart. Ten digits are printed, so the levels read back are the ones judged.
+    return "\n".join([
+        *lines, ".control", "set numdgt=10",
+        f"let low = {SPAN[0]!r}", f"let high = {SPAN[1]!r}", "let step = 0",
+        *[f"let {name} = 0" for name in ("middle", "early", "late", "begin", "stop", "finish", "level")],
+        *vectors,
+        f"while step lt {STEPS}",
+        "  let middle = (low + high) / 2",
+        "  let early = middle * (middle lt 0)",
+        "  let late = middle - early",
+        *[f"  let {name} = {name}_zero + early * {name}_before + late * {name}_after" for name in parts],
+        "  alter @vclk[pwl] = clock",
+        "  alter @vdata[pwl] = data",
+        "  let begin = window[0]",
+        "  let stop = window[1]",
+        f"  let finish = stop + {2 * STEP * 1e-9!r}",
+        f"  tran {STEP}n $&finish 0 {LONGEST_STEP}n",
+        f"  {measure}",
+        "  let level = probe$&step",
+        "  let level$&step = level",
+        "  print level$&step",
+        f"  if abs(level - {rail(kind, vdd)!r}) le {LIMIT * vdd!r}",
+        "    let high = middle",
+        "  else",
+        "    let low = middle",
+        "  end",
+        "  let step = step + 1",
+        "end",
+        "print low high", ".endc", ".end", ""])
+
+
+# least time that works, from one ngspice process. The printed levels are judged and
+# bisected again here, so a lost, garbled or misjudged step fails.
+def search(cell, netlist, corner, kind, pin, folder, load=LOAD):
+    title = (f"{cell.name} {kind[0]} {kind[1]} {pin} bisected from {SPAN[0]:g} to {SPAN[1]:g} ns from CLK, "
+             f"OUT held at {kind[2]}, at {corner.name}, {load:g} pF")
+    deck = search_deck(title, cell, netlist, corner, kind, pin, load)
+    names = [f"level{step}" for step in range(STEPS)]
+    figures = spice.run(deck, folder, [*names, "low", "high"])
+
+    levels = iter([figures[name] for name in names])
+    found = bisect(lambda time: holds(next(levels), rail(kind, corner.vdd), corner.vdd))
+    width = (SPAN[1] - SPAN[0]) / 2 ** STEPS
+    if abs(figures["high"] - found) > 1e-9 or abs(figures["low"] - (found - width)) > 1e-9:
+        raise ConstraintError(f"{folder}: ngspice ended on {figures['low']:.6g} to {figures['high']:.6g} ns, "
+                              f"but its levels bisect to {found - width:.6g} to {found:.6g} ns")
+    return found
 
 
 # rounded up, towards the working side of every search
@@ -245,13 +359,12 @@ def worst(values):
     return max(values)
 
 
-def searched(cell, netlist, corner, folder, requests):
+def searched(cell, netlist, corner, folder, requests, load=LOAD):
     def one(request):
         kind, pin = request
         where = Path(folder) / f"{kind[0]}_{kind[1]}_held{kind[2]}_{pin}"
-        steps = iter(range(STEPS))
         try:
-            found = bisect(lambda time: works(cell, netlist, corner, kind, pin, time, where / f"step{next(steps):02d}"))
+            found = search(cell, netlist, corner, kind, pin, where, load)
         except ConstraintError as error:
             raise ConstraintError(f"{cell.name} {kind[0]} {kind[1]} held {kind[2]} of {pin} at {corner.name}: {error}") from None
         return significant(found)
@@ -260,7 +373,7 @@ def searched(cell, netlist, corner, folder, requests):
         return dict(zip(requests, pool.map(one, requests)))
 
 
-def measure(cell, netlist, corner, folder, layout=None):
+def measure(cell, netlist, corner, folder, layout=None, load=LOAD):
     if isinstance(corner, str):
         corner = spice.corner(corner)
     inputs = data_inputs(cell)
@@ -276,14 +389,15 @@ def measure(cell, netlist, corner, folder, layout=None):
         probes = inputs
 
     if cell.model["type"] == "domino":
-        checks = [works(cell, netlist, corner, DOMINO_HOLD, pin, 0.0, Path(folder) / f"hold_check_{pin}") for pin in probes]
+        checks = [works(cell, netlist, corner, DOMINO_HOLD, pin, 0.0, Path(folder) / f"hold_check_{pin}", load)
+                  for pin in probes]
         if not all(checks):
             kinds.append(DOMINO_HOLD)
 
-    found = searched(cell, netlist, corner, folder, [(kind, pin) for kind in kinds for pin in probes])
+    found = searched(cell, netlist, corner, folder, [(kind, pin) for kind in kinds for pin in probes], load)
     wide = [kind for kind in kinds if equal and spread([found[kind, pin] for pin in probes])]
     rest = [pin for pin in inputs if pin not in probes]
-    found.update(searched(cell, netlist, corner, folder, [(kind, pin) for kind in wide for pin in rest]))
+    found.update(searched(cell, netlist, corner, folder, [(kind, pin) for kind in wide for pin in rest], load))
 
     def value(kind, pin):
         return worst([found[kind, probe] for probe in probes]) if equal and kind not in wide else found[kind, pin]
@@ -293,7 +407,7 @@ def measure(cell, netlist, corner, folder, layout=None):
         for pin in inputs:
             stated = worst([value(kind, pin) for kind in kinds if kind[:2] == (timing, edge)])
             constraints.append({"pin": pin, "related": cell.model["clock"], "type": timing, "edge": edge,
-                                "value": stated, "slew": SLEW, "disturbed": shortened(stated)})
+                                "value": stated, "slew": SLEW, "load": load, "disturbed": shortened(stated)})
     return constraints
 
 
@@ -313,9 +427,12 @@ def expected(cell, pin, clock_edge, old, seen):
     return next(value for value in (0, 1) if levels[value] == before), before, after
 
 
-def verify(cell, netlist, corner, constraint, folder):
+# the load at which the constraint was measured, unless another is given
+def verify(cell, netlist, corner, constraint, folder, load=None):
     if isinstance(corner, str):
         corner = spice.corner(corner)
+    if load is None:
+        load = constraint.get("load", LOAD)
     kind = constraint["type"]
     check, _, clock_edge = kind.partition("_")
     if check not in ("setup", "hold") or clock_edge not in ("rising", "falling"):
@@ -356,8 +473,10 @@ def verify(cell, netlist, corner, constraint, folder):
     jobs = []
     for label, offset in zip(("stated", "short"), offsets):
         wave = [*start, *ramp(edge + offset, old * vdd, new * vdd)]
-        title = f"{cell.name} {kind} {constraint['edge']} {pin} {offset:.6g} ns from CLK at {corner.name}, second simulation"
-        jobs.append((bench(title, cell, netlist, corner, pin, clock, wave, probe, begin, stop), Path(folder) / label, ["out"]))
+        title = (f"{cell.name} {kind} {constraint['edge']} {pin} {offset:.6g} ns from CLK at {corner.name}, "
+                 f"{load:g} pF, second simulation")
+        deck = bench(title, cell, netlist, corner, pin, clock, wave, probe, begin, stop, load)
+        jobs.append((deck, Path(folder) / label, ["out"]))
     levels = [figures["out"] for figures in spice.run_all(jobs)]
     return Verdict(works=holds(levels[0], after * vdd, vdd), disturbed=not holds(levels[1], after * vdd, vdd),
                    levels=tuple(level / vdd for level in levels))

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from dikeep import command
 
-SECTIONS = ("parasitics", "setup", "paths", "endpoints", "borrowing", "worst slack", "tns", "violators", "end")
+SECTIONS = ("parasitics", "setup", "paths", "endpoints", "borrowing", "worst slack", "tns", "violators",
+            "clock slew", "end")
 CHECKS = {"max": "setup", "min": "hold"}
 GROUPS = {"max_delay/setup": "setup", "min_delay/hold": "hold"}
 
@@ -20,6 +21,14 @@ TABLE = re.compile(r"^(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+|No 
 WORST = re.compile(rf"^worst slack (max|min) ({NUMBER})$")
 TNS = re.compile(rf"^tns (max|min) ({NUMBER})$")
 DRIVERS_SHOWN = 5
+
+# report_check_types -verbose gives a block a pin, each ending in its slack
+LIMITS = {"max slew": ("max slew", "slew", "ns"), "max capacitance": ("max capacitance", "capacitance", "pF"),
+          "max fanout": ("max fanout", "fanout", "")}
+LIMIT_PIN = re.compile(r"^Pin (\S+) [\^v]$|^Pin (\S+)$")
+LIMIT_SLACK = re.compile(rf"^Slack\s+({NUMBER}) \((MET|VIOLATED)\)$")
+CLOCK_LIMIT = re.compile(rf"^limit ({NUMBER})$")
+CLOCK_SLEW = re.compile(rf"^(\S+)\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)$")
 
 SIM_DONE = re.compile(r"^sim: (\d+) mismatches in (\d+) checks$")
 SIM_ANNOTATED = re.compile(r"^sim: annotated (\S+)$")
@@ -214,6 +223,72 @@ def read_annotation(lines, source):
     return counts, drivers
 
 
+def read_violators(lines, source):
+    # setup and hold endpoints as (check, pin, slack), limit checks as (kind, pin, value, limit, slack)
+    endpoints, limits = [], []
+    kind = None
+    block = {}
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or (kind in GROUPS.values() and TABLE.match(stripped)):
+            continue
+        group = GROUP.match(stripped)
+        if group and group.group(1) in GROUPS:
+            kind = GROUPS[group.group(1)]
+            continue
+        if stripped in LIMITS:
+            kind, block = stripped, {}
+            continue
+        if kind is None:
+            raise Unreadable(f"{source}: violators: unparsed line '{stripped}'")
+        if kind in GROUPS.values():
+            match = ENDPOINT.match(stripped)
+            if match is None:
+                raise Unreadable(f"{source}: violators: unparsed line '{stripped}'")
+            if "(VIOLATED)" in stripped:
+                endpoints.append((kind, match.group(1), float(match.group(2))))
+            continue
+        limit_name, value_name, _ = LIMITS[kind]
+        pin = LIMIT_PIN.match(stripped)
+        slack = LIMIT_SLACK.match(stripped)
+        words = stripped.rsplit(None, 1)
+        if pin:
+            block = {"pin": pin.group(1) or pin.group(2)}
+        elif set(stripped) == {"-"}:
+            continue
+        elif slack and {"pin", limit_name, value_name} <= block.keys():
+            if slack.group(2) == "VIOLATED":
+                limits.append((kind, block["pin"], block[value_name], block[limit_name], float(slack.group(1))))
+            block = {}
+        elif len(words) == 2 and words[0] in (limit_name, value_name) and "pin" in block \
+                and re.fullmatch(NUMBER, words[1]):
+            block[words[0]] = float(words[1])
+        else:
+            raise Unreadable(f"{source}: violators: unparsed {kind} line '{stripped}'")
+    if block:
+        raise Unreadable(f"{source}: violators: {kind} at {block.get('pin')} has no slack line")
+    return endpoints, limits
+
+
+def read_clock_slews(lines, source):
+    lines = [line.strip() for line in lines if line.strip()]
+    if not lines or CLOCK_LIMIT.match(lines[0]) is None:
+        raise Unreadable(f"{source}: clock slew: no limit line")
+    limit = float(CLOCK_LIMIT.match(lines[0]).group(1))
+    slews = []
+    for line in lines[1:]:
+        match = CLOCK_SLEW.match(line)
+        if match is None:
+            raise Unreadable(f"{source}: clock slew: unparsed line '{line}'")
+        pin, slew, slack = match.group(1), float(match.group(2)), float(match.group(3))
+        if abs(limit - slew - slack) > 0.0015 or (match.group(4) == "VIOLATED") != (slack < 0):
+            raise Unreadable(f"{source}: clock slew: '{line}' does not agree with the limit {limit:.3f}")
+        slews.append((pin, slew, slack))
+    if not slews:
+        raise Unreadable(f"{source}: clock slew: no pins")
+    return limit, slews
+
+
 # judgement
 
 def read(path):
@@ -260,17 +335,30 @@ def read(path):
             raise Unreadable(f"{path}: worst {check} slack {worst[kind]:.3f} is not the least of the paths, {least:.3f}")
     totals = read_pairs(found["tns"], TNS, path, "tns")
 
-    for timed in paths + borrowing:
-        if timed.failed:
-            findings.append(f"{corner}: {timed.check} slack {timed.margin:.3f} ns, {timed.name()}")
+    failed = [timed for timed in paths + borrowing if timed.failed]
+    for timed in failed:
+        findings.append(f"{corner}: {timed.check} at {timed.end}, slack {timed.margin:.3f} ns from {timed.start}")
+
+    # a negative worst or total slack is reported through its paths, so one without a failed path is unreadable
     for kind, check in CHECKS.items():
-        if worst[kind] < 0:
-            findings.append(f"{corner}: worst {check} slack {worst[kind]:.3f} ns")
-        if totals[kind] < 0:
-            findings.append(f"{corner}: total negative {check} slack {totals[kind]:.3f} ns")
-    for line in found["violators"]:
-        if "VIOLATED" in line:
-            findings.append(f"{corner}: violator {' '.join(line.split())}")
+        if (worst[kind] < 0 or totals[kind] < 0) and not any(timed.check == check for timed in failed):
+            raise Unreadable(f"{path}: negative {check} slack without a failed {check} path")
+
+    endpoints, limits = read_violators(found["violators"], path)
+    for check, pin, slack in endpoints:
+        if not any(timed.check == check and timed.end == pin for timed in failed):
+            findings.append(f"{corner}: {check} at {pin}, slack {slack:.3f} ns")
+    for kind, pin, value, limit, slack in limits:
+        unit = LIMITS[kind][2]
+        if unit:
+            findings.append(f"{corner}: {kind} at {pin}, {value:.3f} {unit} against a limit of {limit:.3f} {unit}")
+        else:
+            findings.append(f"{corner}: {kind} at {pin}, {value:g} against a limit of {limit:g}")
+
+    limit, slews = read_clock_slews(found["clock slew"], path)
+    for pin, slew, slack in slews:
+        if slack < 0:
+            findings.append(f"{corner}: max slew at {pin}, {slew:.3f} ns against the clock limit {limit:.3f} ns")
 
     return Report(corner, paths + borrowing, list(dict.fromkeys(findings)))
 

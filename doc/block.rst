@@ -153,7 +153,32 @@ In Liberty the CLK pin of a GPK or FVCDK gate is a combinational input with arcs
      - 2 ``dikeep_buf_4``, 2 ``dikeep_buf_1``
      - 0.55 to 0.56 ns
 
-The latencies are CLK rise arrivals in OpenSTA with the tt Liberty file and the extracted parasitics. TritonCTS gives the clock nets above the leaf buffers its own non-default rule of double spacing, and the leaf nets keep the default rule.
+The latencies are CLK rise arrivals in OpenSTA with the tt Liberty file and the extracted parasitics.
+
+Clock slew limit
+~~~~~~~~~~~~~~~~
+
+``block/dikeep_readout.sdc`` limits the clock slew to 0.5 ns (``set_max_transition -clock_path`` on CLK). The Liberty limit of the library does not bound the clock, because a buffer's max_capacitance follows its drive, and a ``dikeep_buf_1`` loaded to that limit with FVCDK-SS CLK pins would give a clock slew of several ns at ss. In the CLK tables of every domino cell at ss, the output transition is set by the gate itself up to the 0.6 ns point of the slew index and follows the clock edge beyond it, and the FVCDK-SS constraints are measured at a CLK slew of 0.1 ns. The limit is kept below that point.
+
+The clock tree is built with the ss Liberty file (``build/lib/dikeep_hv_ss_3v00_125c.lib``), where the limit binds. TritonCTS reads no slew limit from the SDC. Its characterisation takes a maximum slew and load, which otherwise default to the Liberty limits of the characterisation buffer, so ``cts.tcl`` passes the SDC limit and the smallest max_capacitance of the three clock buffers to ``configure_cts_characterization``. Sink clustering is bounded by the sink buffer's input capacitance instead, and neither ``repair_clock_nets`` (wire length only) nor ``repair_design`` (which leaves clock nets alone) repairs a slow clock. The CTS step therefore checks the placed tree at ss and fails on any pin over the clock limit or over its Liberty slew or capacitance limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest clock pin
+     - Clock slew
+   * - tt
+     - u_g16/CLK
+     - 0.153 ns
+   * - ss
+     - u_g16/CLK
+     - 0.232 ns
+   * - ff
+     - u_g16/CLK
+     - 0.115 ns
+
+The slews are from the routed block with its extracted parasitics, on the tree of 7 clock buffers above. TritonCTS gives the clock nets above the leaf buffers its own non-default rule of double spacing, and the leaf nets keep the default rule.
 
 Held outputs
 ------------
@@ -181,7 +206,7 @@ The router drops a non-default rule within three routing pitches of a net's pins
 Flow
 ----
 
-Each step is a plain Tcl script in ``block/`` that ``openroad -exit -no_init`` runs with two threads, on the tt Liberty file (``build/lib/dikeep_hv_tt_3v30_25c.lib``). The utilisation, the count of detailed-routing iterations, the count of spacing passes and the thread count are variables of ``block/Makefile``. The platform files in ``block/platform`` hold the library's lists, the tracks and the power grid. The kit's technology LEF, RC settings, extraction rules and layer map are read where the installed flow keeps them (``$FLOW_HOME/platforms/ihp-sg13g2``).
+Each step is a plain Tcl script in ``block/`` that ``openroad -exit -no_init`` runs with two threads. The clock tree step reads the ss Liberty file (``CTS_LIBERTY``, section Clock slew limit). Floorplan, placement, routing and the finish step read the tt Liberty file (``LIBERTY``, ``build/lib/dikeep_hv_tt_3v30_25c.lib``), because none of them is timing driven and the Liberty file only links the netlist there. The utilisation, the count of detailed-routing iterations, the count of spacing passes and the thread count are variables of ``block/Makefile``. The platform files in ``block/platform`` hold the library's lists, the tracks and the power grid. The kit's technology LEF, RC settings, extraction rules and layer map are read where the installed flow keeps them (``$FLOW_HOME/platforms/ihp-sg13g2``).
 
 .. list-table::
    :header-rows: 1
@@ -252,12 +277,14 @@ signoff's routed check reads ``build/block/6_final.odb`` and ``build/block/6_fin
 Run time
 --------
 
-``make -C block`` took 73 s in that run, against the plan's 6 minutes on two cores for place, route and STA. The route step took 54 s of it, with its spacing pass, and clock tree synthesis 14 s. Every other step, the STA at both corners, the checks and the simulation included, took 1 s or less. The stage time on two cores under ``taskset -c 0,1`` is in the CI document.
+``make -C block`` took 73 s in that run, against the plan's 6 minutes on two cores for place, route and STA. The route step took 54 s of it, with its spacing pass, and clock tree synthesis 14 s. Every other step, the STA at the three corners, the checks and the simulation included, took 1 s or less. The stage time on two cores under ``taskset -c 0,1`` is in the CI document.
 
 Timing
 ------
 
-The routed block is timed by OpenSTA at tt and ss on ``build/block/6_final.v``, with the parasitics that OpenROAD extracts into ``6_final.spef``, the Liberty file of the corner and ``block/dikeep_readout.sdc``. The clock is propagated through the tree of dikeep buffers. ``make -C block timing`` writes ``build/block/sta_tt.rpt`` and ``sta_ss.rpt`` with ``block/sta.tcl``, and ``python -m dikeep.timing`` then fails on any negative setup or hold slack, on a cell without a Liberty model, on a net without parasitics, on an unconstrained endpoint and on a report that it cannot read.
+The routed block is timed by OpenSTA at tt, ss and ff on ``build/block/6_final.v``, with the parasitics that OpenROAD extracts into ``6_final.spef``, the Liberty file of the corner and ``block/dikeep_readout.sdc``. The ff corner (``build/lib/dikeep_hv_ff_3v30_m40c.lib``) is run for hold, but every check is judged at every corner. The clock is propagated through the tree of dikeep buffers. ``make -C block timing`` writes ``build/block/sta_tt.rpt``, ``sta_ss.rpt`` and ``sta_ff.rpt`` with ``block/sta.tcl``, and ``python -m dikeep.timing`` then fails on any negative setup or hold slack, on a pin over its Liberty max slew or max capacitance, on a clock pin over the clock slew limit, on a cell without a Liberty model, on a net without parasitics, on an unconstrained endpoint and on a report that it cannot read. Every finding names the corner, the kind of check and the pin, for example ``ss: max capacitance at u_g16/OUT, 0.065 pF against a limit of 0.064 pF`` or ``ff: hold at u_s16/A7, slack -0.001 ns from HIT[32]``.
+
+OpenSTA applies a ``-clock_path`` slew limit only to ideal clocks, so ``sta.tcl`` checks the propagated tree itself and writes it to the report's ``clock slew`` section. The tree runs from port CLK through the clock buffers to the domino CLK pins, one line a pin.
 
 OpenSTA carries the clock through the combinational CLK to OUT arc of a GPK or FVCDK gate, so a path from a domino output is launched by the clock edge and its arrival includes the clock tree and the gate's own delay. The FVCDK-SS gates are timed as latches. A rising input that arrives while CLK is high borrows time, which is passed on to the held outputs, and a falling input is timed against the next rising edge. OpenSTA reports a borrowing path with a slack of zero, so the check takes the borrow left before the closing edge as the slack of such a path.
 
@@ -302,6 +329,11 @@ STA cannot see a domino input that falls while CLK is high. The phase check of t
      - 1.929 ns
      - CLK to FLAG[2]
      - 0.301 ns
+     - HIT[32] to u_s16/A3
+   * - ff
+     - 2.932 ns
+     - CLK to FLAG[2]
+     - 0.527 ns
      - HIT[32] to u_s16/A3
 
 The worst setup slack includes the borrow left before each latch closes.

@@ -160,17 +160,15 @@ def test_layout_refused(tmp_path, content, words):
     assert run(path).returncode == 1
 
 
-# the library
+# the library, as built into build/gds and build/lef
 
-@pytest.fixture(scope="module")
-def library_views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("library")
-    return {name: build.write(name, folder, CELLS) for name in build.library(CELLS)}
+def library_views(built):
+    return {name: built(name) for name in build.library(CELLS)}
 
 
-def test_library_pins_have_two_landings(library_views):
+def test_library_pins_have_two_landings(built):
     few = []
-    for name, (gds, _) in library_views.items():
+    for name, (gds, _) in library_views(built).items():
         for pin, points in access.landings(*access.read(gds)).items():
             if len({x for x, y in points}) < access.TRACKS:
                 few.append(f"{name} {pin}")
@@ -254,9 +252,9 @@ def antenna_figures(text):
             for pin, body in pins.items()}
 
 
-def test_antenna_gate_area_is_schematic_w_times_l(library_views):
+def test_antenna_gate_area_is_schematic_w_times_l(built):
     wrong = []
-    for name, (_, abstract_path) in library_views.items():
+    for name, (_, abstract_path) in library_views(built).items():
         cell = schematic.load(name, CELLS)
         figures = antenna_figures(abstract_path.read_text())
         for pin, direction in cell.pins.items():
@@ -269,10 +267,30 @@ def test_antenna_gate_area_is_schematic_w_times_l(library_views):
     assert not wrong
 
 
-def test_antenna_diffusion_area_of_inverter(library_views):
+def test_antenna_diffusion_area_of_inverter(built):
     # 2.7 um of pmos and 1.0 um of nmos drain, 0.39 um and 0.34 um long (Magic's ad 1.053p and 0.34p)
-    layout, cell = access.read(library_views["dikeep_inv_1"][0])
+    layout, cell = access.read(built("dikeep_inv_1")[0])
     gate, drains = access.antenna(layout, cell)["Y"]
     assert gate == 0
     assert drains == pytest.approx(2.7 * 0.39 + 1.0 * 0.34, abs=1e-6)
     assert access.antenna(layout, cell)["A"][0] == pytest.approx(2.7 * 0.5 + 1.0 * 0.6, abs=1e-6)
+
+
+# views missing from the build
+
+@pytest.mark.parametrize("present, missing", [([], ["gds", "lef"]), (["gds"], ["lef"]), (["lef"], ["gds"])])
+def test_missing_build_view_fails(tmp_path, built, present, missing):
+    for kind in present:
+        (tmp_path / kind).mkdir()
+        (tmp_path / kind / f"dikeep_inv_1.{kind}").write_text("")
+    words = " and ".join(str(tmp_path / kind / f"dikeep_inv_1.{kind}") for kind in missing)
+    with pytest.raises(pytest.fail.Exception, match=re.escape(f"{words} not built, run make layouts first")):
+        built("dikeep_inv_1", tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == present
+
+
+def test_library_is_read_from_build(built):
+    views = library_views(built)
+    assert len(views) == len(build.library(CELLS)) > 0
+    assert {gds.parent for gds, _ in views.values()} == {ROOT / "build" / "gds"}
+    assert {abstract.parent for _, abstract in views.values()} == {ROOT / "build" / "lef"}

@@ -123,6 +123,45 @@ def test_unknown_search_refused():
         constraint.trial(("hold_rising", "fall", 0), 0.1)
 
 
+# trials moved by the deck
+
+KINDS = [*constraint.SEARCHED["latch"], constraint.DOMINO_HOLD]
+
+
+def flattened(kind, time):
+    clock, data, probe, start, stop = constraint.trial(kind, time)
+    return [number for point in [*clock, *data] for number in point] + [max(start, 0.0), stop]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("boundary", [-0.9, -0.2866, 0.3038, 0.9])
+def test_deck_moves_trial_as_python_does(kind, boundary):
+    _, base, before, after = constraint.motion(kind)
+    tried = []
+
+    def attempt(time):
+        tried.append(time)
+        return time >= boundary
+
+    constraint.bisect(attempt)
+    for time in tried:
+        rates = before if time < 0 else after
+        moved = [value + rate * time for value, rate in zip(base, rates)]
+        assert moved == pytest.approx(flattened(kind, time), abs=1e-12)
+
+
+def test_trial_bent_away_from_zero_refused(monkeypatch):
+    straight = constraint.trial
+
+    def bent(kind, time):
+        clock, data, probe, start, stop = straight(kind, time)
+        return clock, data, probe, start, stop + max(0.0, time - 0.5)
+
+    monkeypatch.setattr(constraint, "trial", bent)
+    with pytest.raises(constraint.ConstraintError, match="does not follow its rates"):
+        constraint.motion(SETUP)
+
+
 # cells and layout
 
 def test_inputs_and_symmetry():
@@ -183,8 +222,10 @@ def test_netlist_without_cell_fails(tmp_path):
 
 # group statement
 
-def fake_search(values):
-    def searched(cell, netlist, corner, folder, requests):
+def fake_search(values, loads=None):
+    def searched(cell, netlist, corner, folder, requests, load):
+        if loads is not None:
+            loads.append(load)
         return {request: values[request] for request in requests}
     return searched
 
@@ -198,7 +239,24 @@ def test_group_takes_worse_of_first_and_farthest(monkeypatch, tmp_path, first, s
     assert [entry["pin"] for entry in found] == [f"A{index}" for index in range(8)]
     assert {entry["value"] for entry in found} == {-0.2858}
     assert found[0] == {"pin": "A0", "related": "CLK", "type": "setup_rising", "edge": "fall",
-                        "value": -0.2858, "slew": constraint.SLEW, "disturbed": -0.3715}
+                        "value": -0.2858, "slew": constraint.SLEW, "load": constraint.LOAD, "disturbed": -0.3715}
+
+
+def test_load_reaches_every_run_and_entry(monkeypatch, tmp_path):
+    values = {(kind, pin): -0.28 for pin in ("A0", "A3") for kind in (SETUP, constraint.DOMINO_HOLD)}
+    searched, checked = [], []
+
+    def works(cell, netlist, corner, kind, pin, time, folder, load):
+        checked.append(load)
+        return pin != "A3"
+
+    monkeypatch.setattr(constraint, "farthest", lambda layout, pin, inputs: "A3")
+    monkeypatch.setattr(constraint, "searched", fake_search(values, searched))
+    monkeypatch.setattr(constraint, "works", works)
+    found = constraint.measure(load(DOMINO), tmp_path / "cell.spice", TT, tmp_path, load=0.045)
+    assert checked == [0.045, 0.045] and set(searched) == {0.045}
+    assert {entry["load"] for entry in found} == {0.045}
+    assert {entry["type"] for entry in found} == {"setup_rising", "hold_falling"}
 
 
 def test_group_wider_than_spread_measures_every_input(monkeypatch, tmp_path):
@@ -216,7 +274,7 @@ def test_domino_hold_stated_only_where_disturbed(monkeypatch, tmp_path):
     values = {(kind, pin): value for pin in ("A0", "A3") for kind, value in ((SETUP, -0.28), (hold, 0.012))}
     monkeypatch.setattr(constraint, "farthest", lambda layout, pin, inputs: "A3")
     monkeypatch.setattr(constraint, "searched", fake_search(values))
-    monkeypatch.setattr(constraint, "works", lambda cell, netlist, corner, kind, pin, time, folder: pin != "A3")
+    monkeypatch.setattr(constraint, "works", lambda cell, netlist, corner, kind, pin, time, folder, load: pin != "A3")
     found = constraint.measure(load(DOMINO), tmp_path / "cell.spice", TT, tmp_path)
     assert {(entry["type"], entry["edge"], entry["value"]) for entry in found} == {
         ("setup_rising", "fall", -0.28), ("hold_falling", "rise", 0.012)}
@@ -321,6 +379,58 @@ def test_ngspice_exit_fails(stored_output, tmp_path):
         constraint.works(load(DOMINO), netlist, TT, SETUP, "A0", -0.28, tmp_path / "run")
 
 
+@pytest.mark.parametrize("given, written", [({}, "Cload out 0 0.02p"), ({"load": 0.045}, "Cload out 0 0.045p")])
+def test_second_simulation_at_given_load(stored_output, tmp_path, given, written):
+    netlist = stored_output("under_limit.out")
+    stated = {"pin": "A0", "related": "CLK", "type": "setup_rising", "edge": "fall", "value": -0.2866, "slew": 0.1}
+    constraint.verify(load(DOMINO), netlist, TT, stated, tmp_path / "run", **given)
+    for label in ("stated", "short"):
+        assert written in (tmp_path / "run" / label / "deck.sp").read_text().splitlines()
+
+
+# one bisection in one ngspice process, from stored output
+
+LATCH_SETUP = ("setup_falling", "rise", 0)
+
+
+def test_search_deck(stored_output, tmp_path):
+    netlist = stored_output("search_domino.out")
+    assert constraint.search(load(DOMINO), netlist, TT, SETUP, "A0", tmp_path / "run", load=0.045) == -0.29931640625
+    deck = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert deck[0].startswith(f"* {DOMINO} setup_rising fall A0 bisected")
+    for line in ("Cload out 0 0.045p", ".option reltol=1e-4 trtol=1", f"while step lt {constraint.STEPS}",
+                 f"  tran {constraint.STEP}n $&finish 0 {constraint.LONGEST_STEP}n", "  alter @vdata[pwl] = data"):
+        assert line in deck
+
+
+def test_search_of_latch_setup(stored_output, tmp_path):
+    stored_output("search_latch.out")
+    netlist = tmp_path / f"{LATCH}.spice"
+    netlist.write_text((ROOT / "cells" / f"{LATCH}.sp").read_text())
+    assert constraint.search(load(LATCH), netlist, TT, LATCH_SETUP, "A0", tmp_path / "run") == 0.32763671875
+
+
+@pytest.mark.parametrize("name, words", [
+    ("search_step_missing.out", "no value for level7"),
+    ("search_garbled.out", "no value for level4"),
+    ("search_step_failed.out", "Timestep too small"),
+    ("search_always_disturbed.out", "does not change from disturbed to working"),
+    ("search_always_working.out", "does not change from disturbed to working"),
+    ("search_bracket_disagrees.out", "levels bisect to -0.299805 to -0.299316"),
+    ("truncated.out", "no value for level0"),
+])
+def test_broken_search_output_fails(stored_output, tmp_path, name, words):
+    netlist = stored_output(name)
+    with pytest.raises(SpiceError, match=words):
+        constraint.search(load(DOMINO), netlist, TT, SETUP, "A0", tmp_path / "run")
+
+
+def test_search_ngspice_exit_fails(stored_output, tmp_path):
+    netlist = stored_output("search_domino.out", status=1)
+    with pytest.raises(SpiceError, match="exited with 1"):
+        constraint.search(load(DOMINO), netlist, TT, SETUP, "A0", tmp_path / "run")
+
+
 # simulations of the extracted OR8 GPK cell at tt, a few seconds in all
 
 @pytest.fixture(scope="module")
@@ -355,3 +465,27 @@ def test_spice_wrong_constraint_fails_verification(domino_setup, tmp_path, chang
     if change.get("value") == "double":
         change = {"value": 2 * stated["value"]}
     assert not second(stated, tmp_path, **change).passed
+
+
+# one process against one process a step, and the load, for one domino and one latch kind at tt
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name, kind", [(DOMINO, SETUP), (LATCH, LATCH_SETUP)])
+def test_spice_search_matches_steps(tmp_path, name, kind):
+    cell, netlist = load(name), extracted(name)
+    found = constraint.search(cell, netlist, TT, kind, "A0", tmp_path / "search")
+    steps = iter(range(constraint.STEPS))
+    stepped = constraint.bisect(lambda time: constraint.works(cell, netlist, TT, kind, "A0", time,
+                                                              tmp_path / f"step{next(steps):02d}"))
+    assert abs(found - stepped) <= (constraint.SPAN[1] - constraint.SPAN[0]) / 2 ** constraint.STEPS
+
+
+@pytest.mark.slow
+def test_spice_latch_setup_grows_with_load(monkeypatch, tmp_path):
+    monkeypatch.setitem(constraint.SEARCHED, "latch", [LATCH_SETUP])
+    values = {}
+    for given in (constraint.LOAD, 0.03):
+        found = constraint.measure(load(LATCH), extracted(LATCH), TT, tmp_path / f"{given:g}", load=given)
+        assert {entry["load"] for entry in found} == {given}
+        values[given] = found[0]["value"]
+    assert values[0.03] > values[constraint.LOAD] + 0.01, values

@@ -20,6 +20,7 @@ def run(*arguments):
     ("setup_short_tt.rpt", "setup", 0.001),
     ("hold_short_ss.rpt", "hold", 0.001),
     ("borrow_short_ss.rpt", "setup", 0.001),
+    ("clock_slew_short_ss.rpt", "hold", 0.001),
 ])
 def test_slack_just_met_passes(name, check, worst):
     report = timing.read(CASES / name)
@@ -29,9 +30,13 @@ def test_slack_just_met_passes(name, check, worst):
 
 
 @pytest.mark.parametrize("name, line", [
-    ("setup_over_tt.rpt", "tt: setup slack -0.001 ns, CLK -> FLAG[2]"),
-    ("hold_over_ss.rpt", "ss: hold slack -0.001 ns, HIT[32] -> u_s16/A7"),
-    ("borrow_over_ss.rpt", "ss: setup slack -0.001 ns, HIT[32] -> u_s16/A7"),
+    ("setup_over_tt.rpt", "tt: setup at FLAG[2], slack -0.001 ns from CLK"),
+    ("hold_over_ss.rpt", "ss: hold at u_s16/A7, slack -0.001 ns from HIT[32]"),
+    ("hold_over_ff.rpt", "ff: hold at u_s16/A7, slack -0.001 ns from HIT[32]"),
+    ("borrow_over_ss.rpt", "ss: setup at u_s16/A7, slack -0.001 ns from HIT[32]"),
+    ("cap_over_ss.rpt", "ss: max capacitance at u_g16/OUT, 0.065 pF against a limit of 0.064 pF"),
+    ("slew_over_tt.rpt", "tt: max slew at u_s8/OUT, 3.001 ns against a limit of 3.000 ns"),
+    ("clock_slew_over_ss.rpt", "ss: max slew at u_s16/CLK, 0.501 ns against the clock limit 0.500 ns"),
 ])
 def test_slack_just_violated_fails(name, line, capsys):
     assert line in timing.read(CASES / name).findings
@@ -55,6 +60,9 @@ def test_borrowing_latch_keeps_its_margin():
     ("half_borrow_tt.rpt", "half its borrowing figures"),
     ("worst_left_out_tt.rpt", "FLAG[2] at 0.001 has no path"),
     ("missing_tt.rpt", "no such report"),
+    ("limit_no_slack_ss.rpt", "max capacitance at u_g16/OUT has no slack line"),
+    ("clock_slew_garbled_ss.rpt", "does not agree with the limit 0.500"),
+    ("no_clock_slew_tt.rpt", "no section 'clock slew'"),
 ])
 def test_unreadable_report_fails(name, words, capsys):
     with pytest.raises(timing.Unreadable, match=words.replace("[", r"\[").replace("]", r"\]")):
@@ -76,7 +84,7 @@ def test_one_bad_corner_fails_both(capsys):
     assert run(CASES / "setup_short_tt.rpt", CASES / "hold_over_ss.rpt") == 1
     out = capsys.readouterr().out
     assert "tt: 4 paths, worst setup slack 0.001 ns" in out
-    assert "ss: hold slack -0.001 ns" in out
+    assert "ss: hold at u_s16/A7, slack -0.001 ns" in out
 
 
 def test_reports_required():

@@ -30,6 +30,7 @@ foreach cell $row_cells {
 }
 
 set liberty_files [setting LIBERTY]
+set cts_liberty_files [setting CTS_LIBERTY]
 
 set signal_layers Metal2-Metal5
 set pin_layer_horizontal Metal3

@@ -17,7 +17,7 @@ The project is built on a machine that already holds the EDA tools and the kit. 
 | Python's tkinter (the phase check evaluates the SDC in a Tcl interpreter) | the Python that creates `.venv` |
 | Python 3.11 with `venv`, GNU make | `PATH` (`.ci/run` installs make with apt where it is missing) |
 
-`.ci/run` stops with a message naming the first prerequisite that it does not find.
+`.ci/run` stops with a message naming the first prerequisite that it does not find. It runs every stage on the two lowest CPUs of the affinity it was started with, and stops with a message when that affinity holds only one CPU.
 
 ## Set-up and use
 
@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment `.venv` with the packages in `requirements.txt`, builds every cell into `build/gds` and `build/lef`, extracts each cell with `signoff extract signoff/dikeep.toml` into `build/extracted`, characterises the extracted netlists in ngspice at tt, ss and ff into `build/char`, and writes the Liberty files to `build/lib` and the Verilog models to `build/verilog`. It then builds the read-out block in `block/` with OpenROAD into `build/block`, and runs the block's STA at tt and ss, its phase and spacing checks and its gate-level simulation (`make -C block`, described in the block document). `make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`.
+`make` creates the virtual environment `.venv` with the packages in `requirements.txt` and marks it with the file `.venv/installed`, builds every cell into `build/gds` and `build/lef`, extracts each cell with `signoff extract signoff/dikeep.toml` into `build/extracted`, characterises the extracted netlists in ngspice at tt, ss and ff into `build/char`, and writes the Liberty files to `build/lib` and the Verilog models to `build/verilog`. It then builds the read-out block in `block/` with OpenROAD into `build/block`, and runs the block's STA at tt and ss, its phase and spacing checks and its gate-level simulation (`make -C block`, described in the block document). `make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`. The unit tests read the library cells, extracted netlists, characterisation and routed block from `build/`, so `make unit` first brings the build up to date. A file missing from `build/` fails its test.
 
 ## Sign-off
 
