@@ -8,7 +8,7 @@ module dikeep_readout (CLK, HIT, ANY, ANY_N, WIDE, FLAG, ALIVE);
   output [3:0] FLAG;
   output ALIVE;
 
-  wire f8_buf, g16_buf, any8, any16, wide_n;
+  wire f8_buf, g16_buf, any8, any8_copy, any16, wide_n;
   wire low;
 
   // first level, one gate a topology and fan-in, flags captured as evaluation ends
@@ -34,7 +34,8 @@ module dikeep_readout (CLK, HIT, ANY, ANY_N, WIDE, FLAG, ALIVE);
 
   // static outputs of the held flags
   dikeep_buf_4 u_any (.A(any8), .Y(ANY));
-  dikeep_inv_4 u_any_n (.A(any8), .Y(ANY_N));
+  dikeep_buf_1 u_any_copy (.A(any8), .Y(any8_copy));
+  dikeep_inv_4 u_any_n (.A(any8_copy), .Y(ANY_N));
   dikeep_inv_2 u_wide_n (.A(any16), .Y(wide_n));
   dikeep_inv_1 u_wide (.A(wide_n), .Y(WIDE));
 

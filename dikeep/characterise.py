@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import resource
 import sys
 import time
@@ -13,35 +14,65 @@ from dikeep.spice import SpiceError
 # input slews in ns (20% to 80%), from a fast clock edge to the slowest output edge of
 # the library (latch OUT fall, 1.6 ns at ss and 64 fF). 1.2 ns is added because the
 # latch clock to OUT fall delay at small loads peaks near 0.7 ns of slew and drops
-# beyond it, which left 8.9% between 0.6 and 1.8 ns at ff.
+# beyond it, which left 8.9% between 0.6 and 1.8 ns at ff. The top slew is the
+# library's max_transition.
 SLEWS = (0.05, 0.2, 0.6, 1.2, 1.8)
 
-# loads in pF, from one input pin (about 2 fF) to more than 20 of them.
+# loads in pF, from one input pin (about 2 fF) to more than 20 of them. Each output
+# adds its own drive limit (max_capacitance) as the last point.
 LOADS = (0.002, 0.008, 0.024, 0.064)
 
+# the latch's clock fall bends over the whole slew index into small loads, where the
+# domino grid left it up to 2.8% slow at the midpoints
+LATCH_SLEWS = (0.05, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
+
+# static cells bend most at fast edges into small loads, where the domino grid left
+# dikeep_inv_2 4.8% optimistic between points
+STATIC_SLEWS = (0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
+STATIC_LOADS = (0.002, 0.004, 0.008, 0.016, 0.032, 0.064)
+
 # grid point (slew, load) of the side-state search and the symmetry study
-PROBE = (1, 2)
+PROBE = (0.2, 0.024)
 
 # times in ns. SETTLE follows the measured edge and RECHARGE the latch clock's return,
 # and a run stops TAIL after the last copy ends. The OUT fall of OR16 FVCDK-SS into
 # 64 fF at ss was still 3.1% of VDD above VSS 3.5 ns after the edge, hence 5 ns.
+# Loads past the grid's 64 fF settle for LONG_SETTLE, since their edges take up to
+# the 1.8 ns limit.
 LEAD = 0.3
 SIDE_SLEW = 0.1
 GAP = 0.5
 SETTLE = 5.0
-STATIC_SETTLE = 3.0
+LONG_SETTLE = 9.0
 PROBE_SETTLE = 2.5
 RECHARGE = 1.5
 WINDOW = 1.0
 TAIL = 0.1
 
-# time steps of the arc runs and of the charge runs. A 10 ps step keeps every delay
-# within 1 ps of a 1 ps step, where 20 ps was up to 4 ps off. Static cells switch in
-# 30 ps at small loads, where a 10 ps step put dikeep_buf_4's output slew 2.2 ps (5.7%)
-# above a 1 ps step; at 2 ps it was within 0.1 ps.
-STEP = "10p"
-FINE = "2p"
-COARSE = "50p"
+
+@dataclass(frozen=True)
+class Stepping:
+    step: str
+    longest: str = None
+    options: str = ""
+
+    def tran(self, stop):
+        return f"tran {self.step} {stop:.6g}n" + (f" 0 {self.longest}" if self.longest else "")
+
+
+# Domino and latch runs take a long maximum step with tight error control, which kept
+# every figure within 0.6% of a fixed 10 ps step at a third of the time. Static cells
+# switch in 30 ps at small loads, where a long step put dikeep_inv_1's energy 24% off,
+# so they keep a short maximum step and a tenfold tighter tolerance. At the default
+# vntol the tighter reltol leaves the DC point of a deck of many held latches
+# unsolved after 2000 iterations, and ngspice's fallback drops the .ic of OUT.
+DOMINO_STEPPING = Stepping("10p", "200p", ".option reltol=1e-4 trtol=1 vntol=1e-4")
+STATIC_STEPPING = Stepping("2p", "20p", ".option reltol=1e-5 trtol=1")
+
+# past the grid's 64 fF a static output switches in over 100 ps, and its decks hold
+# no faster copy, so they take the domino step with the static tolerance
+SLOW_STATIC_STEPPING = Stepping("10p", "200p", ".option reltol=1e-5 trtol=1")
+STATIC_CAPACITANCE_STEPPING = Stepping("50p")
 
 # limits on every arc run, as shares of VDD
 DISTURBANCE = 0.1
@@ -108,6 +139,14 @@ class Target:
     def data(self):
         return self.inputs if self.static else self.inputs[1:]
 
+    @property
+    def slews(self):
+        return {"static": STATIC_SLEWS, "latch": LATCH_SLEWS}.get(self.kind, SLEWS)
+
+    @property
+    def stepping(self):
+        return STATIC_STEPPING if self.static else DOMINO_STEPPING
+
 
 def subckt_ports(netlist, name):
     return spice.subckt_ports(netlist, name, CharacteriseError)
@@ -169,12 +208,16 @@ def pwl(initial, edges, vdd):
     return "pwl(" + " ".join(f"{when:.6g}n {level * vdd:.6g}" for when, level in points) + ")"
 
 
-def deck(title, target, corner, copies, stop=None, step=STEP):
+def deck(title, target, corner, copies, stop=None, stepping=None):
     """one copy of the cell per Copy, each with its own supply, sources and load; without a stop, a DC point"""
 
     # decks of many copies need up to about 700 Newton steps to their DC point. With the
     # default of 100 ngspice falls back to gmin stepping and logs it as failed.
-    lines = [f"* {title}", spice.header(corner), ".option itl1=2000", f".include {target.netlist}", "Vhigh high 0 {vdd}"]
+    stepping = stepping or target.stepping
+    lines = [f"* {title}", spice.header(corner), ".option itl1=2000"]
+    if stop and stepping.options:
+        lines.append(stepping.options)
+    lines += [f".include {target.netlist}", "Vhigh high 0 {vdd}"]
     for copy in copies:
         nets = {"VDD": copy.net("vdd"), "VSS": "0", target.output: copy.net("out")}
         lines.append(f"V{copy.net('vdd')} {copy.net('vdd')} 0 {{vdd}}")
@@ -189,7 +232,7 @@ def deck(title, target, corner, copies, stop=None, step=STEP):
         lines.append(f"Cload{copy.label} {copy.net('out')} 0 {copy.load:g}p")
         if copy.held is not None:
             lines.append(f".{'ic' if stop else 'nodeset'} v({copy.net('out')})={copy.held * corner.vdd:g}")
-    lines += [".control", f"tran {step} {stop + TAIL:.6g}n" if stop else "op"]
+    lines += [".control", stepping.tran(stop + TAIL) if stop else "op"]
     lines += [measure for copy in copies for measure in copy.measures]
     lines += [f'echo "{name} = $&m_{name}"' for copy in copies for name in copy.names]
 
@@ -198,8 +241,8 @@ def deck(title, target, corner, copies, stop=None, step=STEP):
     return "\n".join(lines)
 
 
-def build_job(target, corner, name, title, copies, read, stop=None, step=STEP):
-    text = deck(f"{target.name} {corner.name} {title}", target, corner, copies, stop, step)
+def build_job(target, corner, name, title, copies, read, stop=None, stepping=None):
+    text = deck(f"{target.name} {corner.name} {title}", target, corner, copies, stop, stepping)
     return Job(target, corner, name, text, [figure for copy in copies for figure in copy.names] + ["done"], read)
 
 
@@ -277,7 +320,7 @@ def arc_copy(label, target, corner, arc, slew, load, settle=SETTLE):
     return copy, Span(start, end, load)
 
 
-def judge(figures, label, arc, corner, span, where):
+def judge(figures, label, arc, corner, span, where, ceiling=SLEWS[-1]):
     """delay, transition and energy of one arc run, refused where a limit is passed"""
     vdd = corner.vdd
     delay, transition = figures[f"d{label}"], figures[f"t{label}"]
@@ -290,9 +333,9 @@ def judge(figures, label, arc, corner, span, where):
         raise CharacteriseError(f"{where}: OUT at {after / vdd:.3f} of VDD at the end, not settled within {SETTLED}")
     if delay <= 0 or transition <= 0:
         raise CharacteriseError(f"{where}: delay {delay:.4g} s and transition {transition:.4g} s must be positive")
-    if transition * 1e9 > SLEWS[-1]:
+    if ceiling is not None and transition * 1e9 > ceiling:
         raise CharacteriseError(f"{where}: output transition {transition * 1e9:.4g} ns is beyond the "
-                                f"largest slew of the grid, {SLEWS[-1]} ns")
+                                f"largest slew of the grid, {ceiling} ns")
 
     # supply energy less leakage, and less the load's charge where the supply gives it
     leakage = -figures[f"l{label}"] * vdd * (span.end - span.start) * 1e-9
@@ -302,36 +345,253 @@ def judge(figures, label, arc, corner, span, where):
     return delay * 1e9, transition * 1e9, energy * 1e12
 
 
+def settle_for(load):
+    return SETTLE if load <= LOADS[-1] else LONG_SETTLE
+
+
 # a table runs as one deck a slew row, because a deck stops after its slowest input ramp
 # and the fast rows would otherwise run as long as the 1.8 ns one
-def table_jobs(target, corner, arc, name):
-    settle = STATIC_SETTLE if target.static else SETTLE
-    step = FINE if target.static else STEP
+def table_jobs(target, corner, arc, name, loads, slews=None, settle=None, ceiling=SLEWS[-1]):
+    slews = slews or target.slews
     edge = "rise" if arc.rises else "fall"
     jobs = []
-    for row, slew in enumerate(SLEWS):
+    for row, slew in enumerate(slews):
         copies, spans = [], {}
-        for column, load in enumerate(LOADS):
-            copy, spans[column] = arc_copy(f"{row}_{column}", target, corner, arc, slew, load, settle)
+        for column, load in enumerate(loads):
+            copy, spans[column] = arc_copy(f"{row}_{column}", target, corner, arc, slew, load,
+                                           settle or settle_for(load))
             copies.append(copy)
 
         def read(figures, row=row, spans=spans):
             found = [judge(figures, f"{row}_{column}", arc, corner, spans[column],
-                           f"{target.name} {corner.name} {name} at {SLEWS[row]} ns, {LOADS[column]} pF")
-                     for column in range(len(LOADS))]
+                           f"{target.name} {corner.name} {name} at {slews[row]} ns, {loads[column]} pF", ceiling)
+                     for column in range(len(loads))]
             return {key: [significant(values[index]) for values in found]
                     for index, key in enumerate((f"cell_{edge}", f"{edge}_transition", f"{edge}_power"))}
 
         stop = max(span.end for span in spans.values())
+        slow = target.static and min(loads) > LOADS[-1]
         jobs.append(build_job(target, corner, f"{name}_{row}", f"{name}, {arc.side(target)}, slew {slew} ns",
-                              copies, read, stop, step))
+                              copies, read, stop, SLOW_STATIC_STEPPING if slow else None))
     return jobs
 
 
-def gather(results, key, name):
+def gather(results, key, name, rows):
     """the rows of one table, each from its own run, as one table"""
-    rows = [results.pop(key + (f"{name}_{row}",)) for row in range(len(SLEWS))]
-    return {table: [row[table] for row in rows] for table in rows[0]}
+    found = [results.pop(key + (f"{name}_{row}",)) for row in range(rows)]
+    return {table: [row[table] for row in found] for table in found[0]}
+
+
+# drive limit
+
+# max_capacitance is the load at which the slowest output edge over the slew index
+# reaches the index's largest slew. The tables of the grid's loads give a first
+# estimate, and each round simulates a table column there and moves it along the
+# line through the two points nearest the target.
+LIMIT_ROUNDS = 6
+LIMIT_TOLERANCE = 0.01
+LIMIT_SETTLE = 14.0
+LIMIT_DIGITS = 3
+
+# a latch's setup_falling grows with its load (7.4 ps per fF at ss), and past about
+# 40 fF at ss it leaves the constraint search's span, so the latch limit is held there
+LATCH_LIMIT = 0.032
+
+
+def base_loads(target):
+    if target.static:
+        return list(STATIC_LOADS)
+    if target.kind == "latch":
+        return [load for load in LOADS if load < LATCH_LIMIT] + [LATCH_LIMIT]
+    return list(LOADS)
+
+
+def crossing(points, target):
+    """load at which the line through the two points nearest the target transition reaches it"""
+    nearest = sorted(dict(points).items(), key=lambda point: abs(point[1] - target))[:2]
+    if len(nearest) < 2:
+        raise CharacteriseError("a drive limit needs two simulated loads")
+    (first, slow), (second, fast) = sorted(nearest)
+    if fast <= slow:
+        raise CharacteriseError(f"output transition does not grow with load between {first:.4g} and {second:.4g} pF")
+    return first + (target - slow) * (second - first) / (fast - slow)
+
+
+def rounded_down(value, digits=LIMIT_DIGITS):
+    scale = 10 ** (digits - 1 - math.floor(math.log10(value)))
+    return math.floor(value * scale + 1e-9) / scale
+
+
+def slowest_edge(columns, load):
+    """largest output transition of every arc and slew at one simulated load"""
+    return max(value for tables in columns.values() if load in tables for table, rows in tables[load].items()
+               if table.endswith("_transition") for value in rows if value is not None)
+
+
+# the window lies below the target, because a whole column simulated afterwards in
+# other decks lands up to about 0.1% away from the round's figure
+def accepted(columns, load, target):
+    return target * (1 - 2 * LIMIT_TOLERANCE) <= slowest_edge(columns, load) <= target * (1 - LIMIT_TOLERANCE / 2)
+
+
+def series(columns, picks=None):
+    """(load, transition) points of every arc, table and slew row, or of the picked rows"""
+    found = {}
+    for name, tables in columns.items():
+        for load, values in tables.items():
+            for table, rows in values.items():
+                if table.endswith("_transition"):
+                    for row, value in enumerate(rows):
+                        if value is not None and (picks is None or row in picks[name]):
+                            found.setdefault((name, table, row), []).append((load, value))
+    return found
+
+
+def estimate(columns, target, picks=None):
+    return rounded_down(min(crossing(points, target) for points in series(columns, picks).values()))
+
+
+def slowest_rows(tables, load):
+    """the slew row of each arc whose output edge is slowest at a load"""
+    picks = {}
+    for name, loads in tables.items():
+        transitions = next(rows for table, rows in loads[load].items() if table.endswith("_transition"))
+        picks[name] = [max(range(len(transitions)), key=lambda row: transitions[row])]
+    return picks
+
+
+# each round simulates only the slowest slew row of every arc at the estimate; the
+# fill simulates the whole column at the limit afterwards
+def drive_limits(plan, columns, out, failed):
+    """max_capacitance of every planned output"""
+    goal = SLEWS[-1] * (1 - LIMIT_TOLERANCE)
+    limits, guesses, probes, picks = {}, {}, {}, {}
+    for key, (found, _, _) in plan.items():
+        if key in failed:
+            continue
+        probes[key] = {name: dict(loads) for name, loads in columns[key].items()}
+        top = max(next(iter(columns[key].values())))
+        picks[key] = slowest_rows(columns[key], top)
+        if found.kind == "latch" and slowest_edge(columns[key], LATCH_LIMIT) <= SLEWS[-1] * (1 - LIMIT_TOLERANCE / 2):
+            limits[key] = LATCH_LIMIT
+            continue
+        try:
+            guesses[key] = estimate(columns[key], goal, picks[key])
+        except CharacteriseError as error:
+            failed.setdefault(key, f"drive limit: {error}")
+    for attempt in range(LIMIT_ROUNDS):
+        jobs = []
+        for key, load in list(guesses.items()):
+            if key in failed or key in limits:
+                guesses.pop(key)
+            elif load <= 0:
+                failed.setdefault(key, f"drive limit: estimate {load:.4g} pF is not positive")
+                guesses.pop(key)
+            elif load not in next(iter(probes[key].values())):
+                found, corner, arcs = plan[key]
+                jobs.append(column_job(found, corner, arcs, [load], f"limit{attempt}", LIMIT_SETTLE, None, picks[key]))
+        results = run_jobs(jobs, out, failed)
+        for key, load in list(guesses.items()):
+            if key in failed:
+                continue
+            columns_merge(probes, {key: results.pop(key + (f"limit{attempt}",), {})})
+            if accepted(probes[key], load, SLEWS[-1]):
+                limits[key] = load
+                guesses.pop(key)
+                continue
+            try:
+                guesses[key] = estimate(probes[key], goal, picks[key])
+            except CharacteriseError as error:
+                failed.setdefault(key, f"drive limit: {error}")
+                continue
+            if guesses[key] == load:
+                failed.setdefault(key, f"drive limit: the estimate stays at {load:.4g} pF")
+    for key in guesses:
+        if key not in failed and key not in limits:
+            failed[key] = f"drive limit not found within {LIMIT_ROUNDS} rounds (last estimate {guesses[key]:.4g} pF)"
+    return limits
+
+
+# table columns run as one deck a slew row, which ends with its slowest ramp and keeps
+# the edges of its copies aligned
+def simulate_columns(plan, loads, tag, out, failed, settle=None, ceiling=SLEWS[-1]):
+    """table columns at the given loads of every planned arc, as columns[key][arc name][load][table]"""
+    jobs, index = [], []
+    for key, wanted in loads.items():
+        found, corner, arcs = plan[key]
+        if key in failed or not wanted:
+            continue
+        for arc, name in arcs:
+            jobs += table_jobs(found, corner, arc, f"{name}_{tag}", wanted, settle=settle, ceiling=ceiling)
+            index.append((key, name, len(found.slews)))
+    results = run_jobs(jobs, out, failed)
+    columns = {}
+    for key, name, count in index:
+        if key in failed:
+            continue
+        table = gather(results, key, f"{name}_{tag}", count)
+        for column, load in enumerate(loads[key]):
+            columns.setdefault(key, {}).setdefault(name, {})[load] = {
+                kind: [line[column] for line in values] for kind, values in table.items()}
+    return columns
+
+
+def column_job(target, corner, arcs, loads, tag, settle=None, ceiling=SLEWS[-1], picks=None):
+    """one deck of the given slew rows (every row by default) of every arc at the given loads"""
+    runs = []
+    for arc, name in arcs:
+        for row, slew in enumerate(target.slews):
+            if picks is not None and row not in picks[name]:
+                continue
+            for column, load in enumerate(loads):
+                copy, span = arc_copy(f"{len(runs)}", target, corner, arc, slew, load, settle or settle_for(load))
+                runs.append((arc, name, row, load, copy, span))
+
+    def read(figures):
+        found = {}
+        for arc, name, row, load, copy, span in runs:
+            edge = "rise" if arc.rises else "fall"
+            values = judge(figures, copy.label, arc, corner, span,
+                           f"{target.name} {corner.name} {name} at {target.slews[row]} ns, {load} pF", ceiling)
+            tables = found.setdefault(name, {}).setdefault(load, {
+                kind: [None] * len(target.slews) for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")})
+            for kind, value in zip((f"cell_{edge}", f"{edge}_transition", f"{edge}_power"), values):
+                tables[kind][row] = significant(value)
+        return found
+
+    stop = max(span.end for *_, span in runs)
+    slow = target.static and min(loads) > LOADS[-1]
+    return build_job(target, corner, tag, f"{tag}, {' '.join(f'{load:.4g}' for load in loads)} pF",
+                     [copy for *_, copy, _ in runs], read, stop, SLOW_STATIC_STEPPING if slow else None)
+
+
+def columns_merge(columns, added):
+    for key, arcs in added.items():
+        for name, loads in arcs.items():
+            columns.setdefault(key, {}).setdefault(name, {}).update(loads)
+
+
+def assembled(columns, axis, where):
+    """one arc's tables on the final load axis, refused where an edge passes the largest slew"""
+    kinds = columns[axis[0]].keys()
+    tables = {kind: [list(line) for line in zip(*(columns[load][kind] for load in axis))] for kind in kinds}
+    for kind, table in tables.items():
+        if kind.endswith("_transition") and max(max(line) for line in table) > SLEWS[-1]:
+            raise CharacteriseError(f"{where}: {kind} reaches {max(max(line) for line in table):.4g} ns, "
+                                    f"beyond the largest slew of the grid, {SLEWS[-1]} ns")
+    return tables
+
+
+# the span from the grid's largest load to the limit is halved until no step is more
+# than doubling, since one step of 64 fF to several hundred left 8.6% between points
+def load_axis(base, limit):
+    """the grid's loads below the limit, doubled on towards it, then the limit"""
+    loads = [load for load in base if load < limit * (1 - LIMIT_TOLERANCE)]
+    if not loads:
+        raise CharacteriseError(f"drive limit {limit:.4g} pF lies below the grid's smallest load {base[0]:.4g} pF")
+    while loads[-1] * 2 < limit * 0.75:
+        loads.append(significant(loads[-1] * 2, LIMIT_DIGITS))
+    return loads + [limit]
 
 
 # side states
@@ -372,7 +632,7 @@ def static_arc(target, pin, edge):
 
 def probe_job(target, corner, name, arcs, pick):
     """every arc once at the probe point, with pick(delays and transitions) as the result"""
-    slew, load = SLEWS[PROBE[0]], LOADS[PROBE[1]]
+    slew, load = PROBE
     runs = [(arc,) + arc_copy(f"p{index}", target, corner, arc, slew, load, PROBE_SETTLE) for index, arc in enumerate(arcs)]
 
     def read(figures):
@@ -429,7 +689,8 @@ def capacitance_job(target, corner):
         return {pin: significant(sum(abs(figures[name]) for name in copy.names) / len(copy.names) / corner.vdd * 1e12)
                 for pin, copy in zip(target.inputs, copies)}
 
-    return build_job(target, corner, "capacitance", "input capacitance", copies, read, LEAD + 5 * WINDOW, COARSE)
+    return build_job(target, corner, "capacitance", "input capacitance", copies, read, LEAD + 5 * WINDOW,
+                     STATIC_CAPACITANCE_STEPPING if target.static else None)
 
 
 def leakage_states(target):
@@ -481,7 +742,7 @@ def run_jobs(jobs, out, failed):
 
 
 def report_symmetry(target, values, spread, log):
-    print(f"symmetry of {target.name} at tt, {SLEWS[PROBE[0]]} ns and {LOADS[PROBE[1]]} pF:", file=log)
+    print(f"symmetry of {target.name} at tt, {PROBE[0]} ns and {PROBE[1]} pF:", file=log)
     for pin, (delay, transition), share in zip(target.data, values, spread):
         print(f"  {pin:4} delay {delay:.4g} ns  transition {transition:.4g} ns  from {target.data[0]} {share:.2%}", file=log)
     choice = f"{target.data[0]} tables for every input" if symmetric(spread) else "tables for each input"
@@ -515,16 +776,19 @@ def clocked_arcs(target, results, key):
     return arcs
 
 
-# a tie cell has no input, so no capacitance run; a static cell has no constraint and no clock
-def entry(target, corner, results):
+# a tie cell has no input, so no capacitance run and no drive limit of its own, and keeps
+# the grid's largest load; a static cell has no constraint and no clock
+def entry(target, corner, results, loads):
     key = (target.name, corner.name)
+    loads = loads or list(LOADS)
     arcs = static_arcs(target, results, key) if target.static else clocked_arcs(target, results, key)
     leakage = results[key + ("leakage",)]
     data = {"cell": target.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "type": target.kind}
     if not target.static:
         data["clock"] = target.clock
     data.update({"logic": target.cell.model["logic"], "output": target.output,
-                 "inputs": target.inputs, "slews": list(SLEWS), "loads": list(LOADS),
+                 "inputs": target.inputs, "slews": list(target.slews), "loads": list(loads),
+                 "max_capacitance": loads[-1],
                  "capacitance": results[key + ("capacitance",)] if target.data else {}, "arcs": arcs,
                  "constraints": [] if target.static else results[key + ("constraints",)],
                  "leakage": leakage,
@@ -554,56 +818,80 @@ def characterise(names, corners, out, cells="cells", extracted="build/extracted"
         except (schematic.SchematicError, SpiceError) as error:
             failed.update({(name, corner.name): str(error) for corner in corners})
 
-    # constraints run on their own threads beside the tables
+    clocked = [found for found in targets if not found.static]
+    typical = spice.corner("tt")
+
+    # side states, capacitance and leakage, and the symmetry study at tt
+    jobs = [job for found in clocked for corner in corners
+            for job in (search_job(found, corner, "rise"), search_job(found, corner, "fall"))]
+    jobs += [job for found in targets for corner in corners
+             for job in ((capacitance_job(found, corner),) if found.data else ()) + (leakage_job(found, corner),)]
+    jobs += [symmetry_job(found, typical) for found in clocked]
+    results = run_jobs(jobs, out, failed)
+
+    shared = {}
+    for found in clocked:
+        study = results.get((found.name, typical.name, "symmetry"))
+        if study is None:
+            reason = failed.get((found.name, typical.name), "no symmetry study")
+            failed.update({(found.name, corner.name): reason for corner in corners})
+            continue
+        report_symmetry(found, *study, log)
+        shared[found.name] = symmetric(study[1])
+
+    # the arcs of every table, the clock arcs in their slowest side states
+    plan = {}
+    for found in targets:
+        for corner in corners:
+            key = (found.name, corner.name)
+            if key in failed or not found.data:
+                continue
+            if found.static:
+                arcs = [(static_arc(found, pin, edge), f"{pin.lower()}_{edge}")
+                        for pin in found.data for edge in ("rise", "fall")]
+            else:
+                arcs = [(clock_arc(found, edge, results[key + (f"search_{edge}",)]), f"{found.clock.lower()}_{edge}")
+                        for edge in ("rise", "fall")]
+                arcs += [(data_arc(pin), f"{pin.lower()}_rise")
+                         for pin in (found.data[:1] if shared[found.name] else found.data)]
+            plan[key] = (found, corner, arcs)
+
+    # tables on the grid's loads, then each output's drive limit, which ends its load axis
+    columns = simulate_columns(plan, {key: base_loads(found) for key, (found, _, _) in plan.items()}, "grid",
+                               out, failed, ceiling=None)
+    limits = drive_limits(plan, columns, out, failed)
+    axes = {}
+    for key, limit in limits.items():
+        try:
+            axes[key] = load_axis(base_loads(plan[key][0]), limit)
+        except CharacteriseError as error:
+            failed.setdefault(key, str(error))
+    missing = {key: [load for load in axis if load not in next(iter(columns[key].values()))]
+               for key, axis in axes.items()}
+
+    # a latch's constraints grow with its load, so each is measured at the reference
+    # load and at the drive limit, and the stricter value is stated
     def constrain(found, corner):
         folder = out / "runs" / corner.name / found.name / "constraints"
-        return constraint.measure(found.cell, found.netlist, corner, folder)
+        if found.kind != "latch":
+            return constraint.measure(found.cell, found.netlist, corner, folder)
+        return constraint.measure(found.cell, found.netlist, corner, folder,
+                                  loads=(constraint.LOAD, limits[found.name, corner.name]))
 
-    clocked = [found for found in targets if not found.static]
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        pending = {(found.name, corner.name): pool.submit(constrain, found, corner) for found in clocked for corner in corners}
-
-        # side states, capacitance and leakage, and the symmetry study at tt
-        typical = spice.corner("tt")
-        jobs = [job for found in clocked for corner in corners
-                for job in (search_job(found, corner, "rise"), search_job(found, corner, "fall"))]
-        jobs += [job for found in targets for corner in corners
-                 for job in ((capacitance_job(found, corner),) if found.data else ()) + (leakage_job(found, corner),)]
-        jobs += [symmetry_job(found, typical) for found in clocked]
-        results = run_jobs(jobs, out, failed)
-
-        shared = {}
-        for found in clocked:
-            study = results.get((found.name, typical.name, "symmetry"))
-            if study is None:
-                reason = failed.get((found.name, typical.name), "no symmetry study")
-                failed.update({(found.name, corner.name): reason for corner in corners})
+        pending = {(found.name, corner.name): pool.submit(constrain, found, corner)
+                   for found in clocked for corner in corners if (found.name, corner.name) in limits}
+        columns_merge(columns, simulate_columns(plan, missing, "fill", out, failed))
+        for key, axis in axes.items():
+            if key in failed:
                 continue
-            report_symmetry(found, *study, log)
-            shared[found.name] = symmetric(study[1])
-
-        # tables
-        jobs, tables = [], []
-        for found in targets:
-            for corner in corners:
-                key = (found.name, corner.name)
-                if key in failed:
-                    continue
-                if found.static:
-                    arcs = [(static_arc(found, pin, edge), f"{pin.lower()}_{edge}")
-                            for pin in found.data for edge in ("rise", "fall")]
-                else:
-                    arcs = [(clock_arc(found, edge, results[key + (f"search_{edge}",)]), f"{found.clock.lower()}_{edge}")
-                            for edge in ("rise", "fall")]
-                    arcs += [(data_arc(pin), f"{pin.lower()}_rise")
-                             for pin in (found.data[:1] if shared[found.name] else found.data)]
-                for arc, name in arcs:
-                    jobs += table_jobs(found, corner, arc, name)
-                    tables.append((key, name))
-        results.update(run_jobs(jobs, out, failed))
-        for key, name in tables:
-            if key not in failed:
-                results[key + (name,)] = gather(results, key, name)
+            found, corner, arcs = plan[key]
+            try:
+                for _, name in arcs:
+                    results[key + (name,)] = assembled(columns[key][name], axis,
+                                                       f"{found.name} {corner.name} {name}")
+            except CharacteriseError as error:
+                failed.setdefault(key, str(error))
 
         # a fault in the constraint module fails its cell, not the whole run
         for key, future in pending.items():
@@ -619,7 +907,7 @@ def characterise(names, corners, out, cells="cells", extracted="build/extracted"
     for found in targets:
         for corner in corners:
             if (found.name, corner.name) not in failed:
-                write(out, entry(found, corner, results))
+                write(out, entry(found, corner, results, axes.get((found.name, corner.name), [])))
     return failed
 
 

@@ -373,9 +373,12 @@ def searched(cell, netlist, corner, folder, requests, load=LOAD):
         return dict(zip(requests, pool.map(one, requests)))
 
 
-def measure(cell, netlist, corner, folder, layout=None, load=LOAD):
+# With several loads each kind is searched on its probes at every load, and only the
+# load that makes it strictest is searched on the other inputs and stated.
+def measure(cell, netlist, corner, folder, layout=None, load=LOAD, loads=None):
     if isinstance(corner, str):
         corner = spice.corner(corner)
+    loads = list(dict.fromkeys(loads or [load]))
     inputs = data_inputs(cell)
     kinds = list(SEARCHED[cell.model["type"]])
 
@@ -388,16 +391,25 @@ def measure(cell, netlist, corner, folder, layout=None, load=LOAD):
     else:
         probes = inputs
 
+    def place(index):
+        return Path(folder) / f"load{index}" if len(loads) > 1 else Path(folder)
+
     if cell.model["type"] == "domino":
-        checks = [works(cell, netlist, corner, DOMINO_HOLD, pin, 0.0, Path(folder) / f"hold_check_{pin}", load)
-                  for pin in probes]
+        checks = [works(cell, netlist, corner, DOMINO_HOLD, pin, 0.0, place(index) / f"hold_check_{pin}", at)
+                  for index, at in enumerate(loads) for pin in probes]
         if not all(checks):
             kinds.append(DOMINO_HOLD)
 
-    found = searched(cell, netlist, corner, folder, [(kind, pin) for kind in kinds for pin in probes], load)
+    probed = [searched(cell, netlist, corner, place(index), [(kind, pin) for kind in kinds for pin in probes], at)
+              for index, at in enumerate(loads)]
+    strictest = {kind: max(range(len(loads)), key=lambda index: (worst([probed[index][kind, pin] for pin in probes]), -index))
+                 for kind in kinds}
+    found = {(kind, pin): probed[strictest[kind]][kind, pin] for kind in kinds for pin in probes}
     wide = [kind for kind in kinds if equal and spread([found[kind, pin] for pin in probes])]
     rest = [pin for pin in inputs if pin not in probes]
-    found.update(searched(cell, netlist, corner, folder, [(kind, pin) for kind in wide for pin in rest], load))
+    for index, at in enumerate(loads):
+        requests = [(kind, pin) for kind in wide if strictest[kind] == index for pin in rest]
+        found.update(searched(cell, netlist, corner, place(index), requests, at))
 
     def value(kind, pin):
         return worst([found[kind, probe] for probe in probes]) if equal and kind not in wide else found[kind, pin]
@@ -405,9 +417,12 @@ def measure(cell, netlist, corner, folder, layout=None, load=LOAD):
     constraints = []
     for timing, edge in dict.fromkeys(kind[:2] for kind in kinds):
         for pin in inputs:
-            stated = worst([value(kind, pin) for kind in kinds if kind[:2] == (timing, edge)])
+            group = [kind for kind in kinds if kind[:2] == (timing, edge)]
+            stated = worst([value(kind, pin) for kind in group])
+            chosen = next(kind for kind in group if value(kind, pin) == stated)
             constraints.append({"pin": pin, "related": cell.model["clock"], "type": timing, "edge": edge,
-                                "value": stated, "slew": SLEW, "load": load, "disturbed": shortened(stated)})
+                                "value": stated, "slew": SLEW, "load": loads[strictest[chosen]],
+                                "disturbed": shortened(stated)})
     return constraints
 
 

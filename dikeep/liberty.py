@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from dikeep import spice
+from dikeep import characterise, spice
 
 GENERATOR = "written by dikeep.liberty from the characterisation of the extracted cells"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -50,7 +50,8 @@ def area(lef):
     return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
-def header(corner, grid):
+# the templates carry the domino grid, and every table states its own axes
+def header(corner, grid, max_transition):
     slews, loads = grid
     return [
         f"/* {GENERATOR} */",
@@ -88,7 +89,7 @@ def header(corner, grid):
         "  default_inout_pin_cap : 0.002;",
         "  default_input_pin_cap : 0.002;",
         "  default_output_pin_cap : 0;",
-        "  default_max_transition : 3;",
+        f"  default_max_transition : {number(max_transition)};",
         "  lu_table_template(delay_template) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
@@ -132,8 +133,7 @@ def liberty_function(text):
     return re.sub(r"\s+", " ", text.strip())
 
 
-def cell_lines(data, lef, grid):
-    slews, loads = grid
+def cell_lines(data, lef):
     name = data["cell"]
     lines = [f"  cell({name}) {{", f"    area : {area(lef):g};"]
     if data["type"] == "none":
@@ -169,10 +169,11 @@ def cell_lines(data, lef, grid):
         raise LibertyError(f"{name}: constraints on {', '.join(sorted(constraints))}, which are not inputs")
 
     function = {"latch": "IQ", "static": logic}.get(data["type"], f"{clock} & ({logic})")
-
-    # the largest load of the grid, which the clock tree builder needs on every buffer
+    slews, loads = data["slews"], data["loads"]
+    if data.get("max_capacitance") != loads[-1]:
+        raise LibertyError(f"{name}: max_capacitance {data.get('max_capacitance')} is not the last load {loads[-1]}")
     lines += [f"    pin({output}) {{", "      direction : output;", f'      function : "{function}";',
-              f"      max_capacitance : {number(max(loads))};"]
+              f"      max_capacitance : {number(data['max_capacitance'])};"]
     for arc in data["arcs"]:
         present = [key for key in TABLES if key in arc]
         if not present:
@@ -213,19 +214,18 @@ def read(folder, corner):
     return found
 
 
-def grid_of(cells):
-    grids = {(tuple(data["slews"]), tuple(data["loads"])) for data in cells if data["type"] != "none"}
-    if len(grids) != 1:
-        raise LibertyError(f"the cells use {len(grids)} different grids, one is needed")
-    slews, loads = grids.pop()
-    return list(slews), list(loads)
+# max_transition is stated once, so every table must end at the same slew
+def max_transition(cells):
+    tops = {data["slews"][-1] for data in cells if data["type"] != "none"}
+    if len(tops) != 1:
+        raise LibertyError(f"the tables end at {len(tops)} different slews, one is needed: {sorted(tops)}")
+    return tops.pop()
 
 
 def write(corner, cells, lef_folder):
-    grid = grid_of(cells)
-    lines = header(corner, grid)
+    lines = header(corner, (characterise.SLEWS, characterise.LOADS), max_transition(cells))
     for data in sorted(cells, key=lambda data: data["cell"]):
-        lines += cell_lines(data, Path(lef_folder) / f"{data['cell']}.lef", grid)
+        lines += cell_lines(data, Path(lef_folder) / f"{data['cell']}.lef")
     lines += ["}", ""]
     return "\n".join(lines)
 

@@ -32,22 +32,61 @@ The Verilog models in ``verilog/`` take their specify delays from the tt Liberty
 Method
 ------
 
-Inputs are straight ramps from rail to rail. A Liberty slew is the time from 20% to 80%, so a ramp lasts the slew divided by 0.6. Delays run from 50% of the input to 50% of the output, and output slews from 20% to 80%. Every row of a table (one input slew) is one deck that holds one copy of the cell for each load, each with its own supply, sources and load, and each copy simulates one edge from a settled state. A deck runs until its own slowest ramp has settled, so the fast rows end early. Splitting the tables so cut the characterisation of all cells from 2333 to 2200 s of CPU although the library grew from 11 to 19 cells (``make`` at commits 2d00ed7 and c884857). Static cells run with a 2 ps step and settle for 3 ns after the input ramp, because their outputs switch in about 30 ps at small loads.
+Inputs are straight ramps from rail to rail. A Liberty slew is the time from 20% to 80%, so a ramp lasts the slew divided by 0.6. Delays run from 50% of the input to 50% of the output, and output slews from 20% to 80%. Every row of a table (one input slew) is one deck that holds one copy of the cell for each load, each with its own supply, sources and load, and each copy simulates one edge from a settled state. A deck runs until its own slowest ramp has settled, so the fast rows end early. Edges settle for 5 ns, and edges into loads above 64 fF for 9 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - Axis
-     - Points
-     - Reason
-   * - Input slew (ns)
-     - 0.05, 0.2, 0.6, 1.2, 1.8
-     - from a fast clock edge to the slowest output edge in the library (FVCDK-SS OUT falling at ss into 64 fF, about 1.6 ns). The point at 1.2 ns is added because the latch's CLK to OUT fall delay at small loads peaks near 0.7 ns of slew and falls beyond it, which left 8.9% between 0.6 and 1.8 ns at ff.
-   * - Load (pF)
-     - 0.002, 0.008, 0.024, 0.064
-     - from one input pin (2.5 to 2.8 fF) to more than 20 of them
+   * - Decks
+     - Step control
+   * - domino and latch cells: tables, side-state searches, symmetry study, input capacitance
+     - ``tran 10p`` with a 200 ps maximum step, ``reltol=1e-4 trtol=1 vntol=1e-4``
+   * - static cells: tables up to 64 fF
+     - ``tran 2p`` with a 20 ps maximum step, ``reltol=1e-5 trtol=1``
+   * - static cells: table columns above 64 fF
+     - ``tran 10p`` with a 200 ps maximum step, ``reltol=1e-5 trtol=1``
+   * - static cells: input capacitance
+     - fixed 50 ps step
+   * - constraint searches
+     - 50 ps maximum step, ``reltol=1e-4 trtol=1``
 
-With the point at 1.2 ns every simulated midpoint between grid points, for every table at every corner, lay within 3.7% of the interpolated value (a study of the characteriser, not kept as a file).
+The domino setting replaced a fixed 10 ps step and the static setting a fixed 2 ps step. Run S compared every table point of dikeep_or8_gpk_1, dikeep_or8_fvcdkss_1, dikeep_or16_fvcdkss_1 and dikeep_inv_1 with the fixed steps at tt, ss and ff, and dikeep_buf_4 and dikeep_inv_4 as well for the static setting. Delays moved by at most 0.53%, output slews by at most 0.63% (a 74 ps slew of dikeep_or8_gpk_1 at ff) and energies by at most 0.69%, except where the energy itself is near zero (the 2 fJ fall energy of dikeep_inv_1 at 0.6 ns and 64 fF moved 3.2%, 0.06 fJ). Input capacitances moved by at most 1.3% (CLK of dikeep_or8_gpk_1 at ss). The unit tests compare one point of each deck kind with the fixed step, 0.5% for delay and slew and 1% for energy and capacitance (``tests/test_characterise.py``, tests named ``..._against_fixed_step``).
+
+At ngspice's default ``vntol`` the tighter ``reltol`` leaves the DC point of a deck of many held latches (the 33-copy clock-fall search of dikeep_or16_fvcdkss_1 at ff) unsolved after 2000 iterations. ngspice then falls back to a transient operating point that drops the ``.ic`` of OUT, and OUT starts at the wrong rail. ``vntol=1e-4`` (0.1 mV) solves it directly. The characteriser refuses any arc whose OUT is more than 10% of VDD from its rail before the edge, which is how the fault was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Input slew (ns)
+     - Load (pF)
+   * - GPK and FVCDK gates
+     - 0.05, 0.2, 0.6, 1.2, 1.8
+     - 0.002, 0.008, 0.024, 0.064, then doubled to the drive limit
+   * - FVCDK-SS gates
+     - 0.05, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8
+     - 0.002, 0.008, 0.024, 0.032
+   * - inverters and buffers
+     - 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8
+     - 0.002, 0.004, 0.008, 0.016, 0.032, 0.064, then doubled to the drive limit
+
+The slews run from a fast clock edge to the top of the index, 1.8 ns, which every Liberty file states once as ``default_max_transition``. The point at 1.2 ns is there because the latch's CLK to OUT fall delay at small loads peaks near 0.7 ns of slew and falls beyond it, and the latch's points at 0.4 and 0.9 ns because its clock fall into small loads was up to 2.8% off between 0.2 and 1.2 ns. Above 64 fF each load axis doubles until the next doubling would pass three quarters of the output's drive limit, and ends at the limit. Static cells bend most at fast edges into small loads, where the five by four domino grid left dikeep_inv_2 4.4 to 4.8% optimistic between points, so they take a denser grid.
+
+Between grid points
+~~~~~~~~~~~~~~~~~~~
+
+``python -m dikeep.midpoint`` simulates every arc at the midpoint of every grid cell (the middle slew and the middle load of two neighbouring points) and compares it with the bilinear value of the table, as a timing tool reads it. A delay may differ by at most 2%. Output slews are reported beside it. The study is not part of CI, because it costs as much as the tables. ``tests/test_midpoint.py`` simulates one midpoint of dikeep_inv_2 (the first grid cell) and one of dikeep_buf_4 at tt in every CI run.
+
+MIDPOINT_TABLE
+
+Drive limits
+~~~~~~~~~~~~
+
+The ``max_capacitance`` of an output is the load at which its slowest edge over the slew index reaches the top of the index, 1.8 ns, at the corner of the Liberty file. The tables on the grid's loads give a first estimate from the line through the two points nearest 1.8 ns. Each round then simulates the slowest slew row of every arc at the estimate, and the estimate moves along the line through the two points nearest the target, until the slowest edge lies between 0.98 and 0.995 of 1.8 ns, for at most six rounds. The limit is rounded down to three digits and becomes the last point of the load axis, and the whole column is simulated there. A table that passes 1.8 ns anywhere on its axis fails the cell. ``test_inverter_slew_at_its_drive_limit`` simulates dikeep_inv_1 at its tt limit once more with a fixed 1 ps step and finds its slowest edge between 0.975 and 1.0 of 1.8 ns.
+
+A latch's setup_falling grows with its load (about 7.4 ps per fF at ss), and above about 40 fF at ss it leaves the 1 ns span of the constraint search. The latch's ``max_capacitance`` is therefore held to 32 fF, the load at which its constraints are measured. The tie cells have no edge of their own and keep the grid's 64 fF.
+
+LIMIT_TABLE
 
 Models
 ------
@@ -81,72 +120,92 @@ Energy per arc is the energy drawn from VDD over the edge and the settling that 
 Constraints
 -----------
 
-Constraints are measured by ``dikeep.constraint`` at 0.1 ns of slew on both pins and 20 fF on OUT, each as the point where the output is disturbed, found by 12 steps of bisection. OUT works while it stays within 10% of VDD of its rail. The stated value is the working end of the last bracket, rounded to 4 digits, with no margin. A0 and the input farthest from it in the layout are measured at every corner, and the worse of the two is stated for every input (the largest difference found was 0.7%).
+Constraints are measured by ``dikeep.constraint`` at 0.1 ns of slew on both pins, each as the point where the output is disturbed, found by 12 steps of bisection between -1 and 1 ns from the clock edge. The 12 steps of one search run as a loop inside one ngspice process, which moves the data and clock sources with ``alter`` between transient runs. OUT works while it stays within 10% of VDD of its rail. The stated value is the working end of the last bracket, rounded to 4 digits, with no margin. A0 and the input farthest from it in the layout are measured at every corner. Where they lie within 1% of each other the worse of the two is stated for every input, and otherwise every input is searched and stated on its own.
+
+The GPK and FVCDK gates are measured at 20 fF. A latch is measured at 20 fF and at its drive limit (32 fF): both probes are searched at both loads, the load that makes each kind of constraint strictest is kept, only that load is searched on the other inputs, and the stricter value is stated with its load. In run C every setup of the FVCDK-SS gates came from 32 fF and every hold from 20 fF.
 
 A rising input just after CLK falls and a falling input just after CLK rises were both simulated for the GPK and FVCDK gates at every corner and did not disturb OUT (0.2% to 0.3% of VDD), so these gates have no hold constraint. The setup values of these gates are negative: a falling input may trail the CLK rise by the stated time before OUT leaves 10% of VDD, because FOOT, charged through that input during precharge, must discharge before DYN can.
 
-signoff simulates a constraint again only where the order of data and clock changes the function, which never happens for ``OUT = CLK & f(A)``, so it notes the GPK and FVCDK constraints without simulating them. The unit suite simulates every kind of domino constraint a second time at one point (``test_spice_measured_setup_verified`` and ``test_spice_wrong_constraint_fails_verification`` in ``tests/test_constraint.py``): the cell works at the stated value and is disturbed 30% short of it, and a swapped edge, a doubled value, a value of 0 and the wrong clock edge each fail.
+signoff simulates a constraint again only where the order of data and clock changes the function, which never happens for ``OUT = CLK & f(A)``, so it notes the GPK and FVCDK constraints without simulating them. The unit suite simulates every kind of domino constraint a second time at one point (``test_spice_measured_setup_verified`` and ``test_spice_wrong_constraint_fails_verification`` in ``tests/test_constraint.py``): the cell works at the stated value and is disturbed 30% short of it, and a swapped edge, a doubled value, a value of 0 and the wrong clock edge each fail. ``test_spice_latch_setup_verified_at_its_limit`` does the same for the FVCDK-SS setup_falling of the build at the load it was stated at.
+
+The table gives the strictest value over the inputs of each cell, from run C.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Constraint (data edge)
+     - Load (fF)
      - tt (ns)
      - ss (ns)
      - ff (ns)
    * - dikeep_or8_gpk_1
      - setup_rising (fall)
+     - 20
      - -0.2993
      - -0.4550
      - -0.2324
    * - dikeep_or8_fvcdk_1
      - setup_rising (fall)
+     - 20
      - -0.2729
      - -0.4106
      - -0.2124
    * - dikeep_or16_gpk_1
      - setup_rising (fall)
-     - -0.3603
-     - -0.5537
-     - -0.2763
+     - 20
+     - -0.4077
+     - -0.6328
+     - -0.3105
    * - dikeep_or16_fvcdk_1
      - setup_rising (fall)
-     - -0.3452
-     - -0.5283
-     - -0.2646
+     - 20
+     - -0.3696
+     - -0.5698
+     - -0.2827
    * - dikeep_or8_fvcdkss_1
      - setup_falling (rise)
-     - 0.3301
-     - 0.5762
-     - 0.2417
+     - 32
+     - 0.3863
+     - 0.7042
+     - 0.2710
    * - dikeep_or8_fvcdkss_1
      - hold_falling (rise)
-     - -0.1577
-     - -0.2460
+     - 20
+     - -0.1572
+     - -0.2456
      - -0.1186
    * - dikeep_or8_fvcdkss_1
      - setup_rising (fall)
-     - -0.1752
-     - -0.2333
-     - -0.1381
+     - 32
+     - -0.1655
+     - -0.1909
+     - -0.1333
    * - dikeep_or16_fvcdkss_1
      - setup_falling (rise)
-     - 0.3941
-     - 0.6856
-     - 0.2818
+     - 32
+     - 0.5274
+     - 0.9180
+     - 0.3667
    * - dikeep_or16_fvcdkss_1
      - hold_falling (rise)
-     - -0.1821
-     - -0.2900
-     - -0.1357
+     - 20
+     - -0.2119
+     - -0.3393
+     - -0.1572
    * - dikeep_or16_fvcdkss_1
      - setup_rising (fall)
-     - -0.2060
-     - -0.2548
-     - -0.1635
+     - 32
+     - -0.1977
+     - -0.1782
+     - -0.1616
 
-The constraint tables are 1 by 1, so a load far from 20 fF moves the true boundary. At 2 fF the GPK setup is -0.2583 ns (against -0.2866 ns at 20 fF), the FVCDK-SS hold -0.123 ns (against -0.149 ns), and the FVCDK-SS setup_falling 0.239 ns (against 0.305 ns), and the latter grows with load. Below about 10 fF the FVCDK-SS OUT rises past 10% of VDD at every CLK rise that follows a precharge in which an input was high, whatever the data timing, because FOOT shares its charge with OUT through MISO and MON. Its setup_rising therefore does not exist at the smallest load of the tables.
+The constraint tables are 1 by 1, so a load below the measured one moves the true boundary. At 2 fF the GPK setup is -0.2583 ns (against -0.2866 ns at 20 fF) and the FVCDK-SS hold -0.123 ns (against -0.149 ns), both stricter than stated (runs of commit 12cd958). Below about 10 fF the FVCDK-SS OUT rises past 10% of VDD at every CLK rise that follows a precharge in which an input was high, whatever the data timing, because FOOT shares its charge with OUT through MISO and MON. Its setup_rising therefore does not exist at the smallest load of the tables, and the searches cannot be run there.
+
+The FVCDK-SS clock fall table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For FVCDK-SS the clock fall arc is the CLK rise that takes a held 1 to 0. Its deck starts from a DC point with OUT held at 1 and every input of the side state high, and the inputs fall 0.5 ns before the clock edge, after a precharge that has lasted since the start. FOOT and the keeper nodes are then at their fullest charge, so the table gives the slowest fall, an upper bound of the delay. Independent decks that ran a real clock cycle (0.5 ns of precharge at ss) found the table 5 to 11% slower than the cycle. The table is exact enough for setup paths, and a hold path launched by this edge can be up to 11% faster than STA assumes.
 
 Figures checked against a calculation
 -------------------------------------

@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-CI runs ``bash .ci/run`` in a fresh clone with an empty HOME. The script installs make where it is missing, checks that signoff, KLayout, Magic, netgen, ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog and taskset are on the path, that ``PDK_ROOT`` holds the kit and that ``FLOW_HOME`` holds the flow's ihp-sg13g2 platform, creates the virtual environment, runs ``make`` (the views and then the routed block) and then ``make test``, prints ``signoff/pending`` and fails when any stage fails. The plan's budget is for a machine of two cores, so the script runs every stage under ``taskset -c 0,1``. ``make test`` runs the unit tests and then ``signoff run signoff/dikeep.toml`` whole, which exits non-zero only on SIGNOFF FAIL. Each stage prints its time as ``stage NAME: N s``.
+CI runs ``bash .ci/run`` in a fresh clone with an empty HOME. The script installs make where it is missing, checks that signoff, KLayout, Magic, netgen, ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog and taskset are on the path, that ``PDK_ROOT`` holds the kit and that ``FLOW_HOME`` holds the flow's ihp-sg13g2 platform, creates the virtual environment, runs ``make`` (the views and then the routed block) and then ``make test``, prints ``signoff/pending`` and fails when any stage fails. The plan's budget is for a machine of two cores, so the script runs every stage on the two lowest CPUs of the affinity it was started with (``.ci/cores``), and stops with a message when only one CPU is allowed. ``make test`` runs the unit tests and then ``signoff run signoff/dikeep.toml`` whole, which exits non-zero only on SIGNOFF FAIL. Each stage prints its time as ``stage NAME: N s``.
 
 Stage times
 -----------

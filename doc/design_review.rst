@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan and its specification were given, with the requirements, to reviewers who had no part in them, and every fault they reported was shown with a failing case. Rows 1 to 10 come from the first review of the plan, rows S1 to S3 from a second review of the plan, rows R1 to R5 from the review of the changed plan, and rows T1 to T6 from the study and review of the TMR flip-flop.
+The plan and its specification were given, with the requirements, to reviewers who had no part in them, and every fault they reported was shown with a failing case. Rows 1 to 10 come from the first review of the plan, rows S1 to S3 from a second review of the plan, rows R1 to R5 from the review of the changed plan, rows T1 to T6 from the study and review of the TMR flip-flop, and rows C1 and C4 from the review of the third change.
 
 In the last column, a key such as ``brief:ci:budget`` is an open item of the pending list. A row that names only open items is not covered yet.
 
@@ -134,3 +134,13 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
      - medium
      - Correct means within 10% of VDD of an unstruck run of the same case, from 1 ns after the strike onward and at the next edge.
      - Not built. Open item: ``dikeep:spec:tmrdff_masking`` (bench definition).
+   * - C1
+     - The Liberty files stated ``default_max_transition : 3`` past a slew index that ends at 1.8 ns. Load limits taken from the drive at that transition would let dikeep_buf_1 carry about 373 fF at ss and 606 fF at tt, and a clock tree built on the tt file could hang about 40 FVCDK-SS CLK pins on one buffer, for a clock slew of about 4.8 ns at ss.
+     - high
+     - Every Liberty file states ``default_max_transition`` once, at the top of its slew index (1.8 ns). Each output's ``max_capacitance`` is the load at which its slowest edge, over the slew index, reaches 1.8 ns at the corner of the file, and the load axis ends there. The block's SDC limits the clock slew to 0.5 ns, CTS is given that limit and the smallest clock-buffer limit and runs on the ss Liberty file, and the block's own STA runs at tt, ss and ff with max capacitance and max slew, with its own check of the propagated clock slew.
+     - ``test_max_transition_at_the_top_of_the_slew_index`` and ``test_axis_and_limit_of_each_cell`` (tests/test_views.py), ``test_inverter_slew_at_its_drive_limit`` (a second simulation at the limit), the drive-limit tests of tests/test_characterise.py, the clock-slew cases of tests/test_timing.py, and the block's STA in ``make`` at tt, ss and ff. signoff's liberty and arcs checks read and simulate the new tables.
+   * - C4
+     - The FVCDK-SS setup_falling follows the CLK to OUT rise delay, about 7.4 ps per fF at ss. Measured at 20 fF (0.79 ns for the OR16 at ss) it is optimistic at a larger load, and an input rising 1.0 ns before CLK falls would pass STA at 140 fF and lose the held 1.
+     - medium
+     - The latch's ``max_capacitance`` is held to 32 fF, the load at which its constraints are measured, because above about 40 fF at ss the setup leaves the span of the constraint search. Each latch constraint is searched at 20 fF and 32 fF and stated at the stricter load. The block's FVCDK-SS outputs each drive one small input.
+     - ``test_spice_latch_setup_verified_at_its_limit`` and ``test_spice_latch_setup_grows_with_load`` (tests/test_constraint.py), ``test_strictest_load_in_either_order``, the block's STA at tt, ss and ff with max capacitance in ``make``.

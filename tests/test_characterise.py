@@ -1,11 +1,13 @@
 import io
 import json
+import re
 from pathlib import Path
 
 import pytest
 
 from dikeep import characterise, constraint, schematic, spice
 from dikeep.characterise import CharacteriseError, Span
+from dikeep.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -170,7 +172,8 @@ def test_cell_json_reads_back(tmp_path, monkeypatch):
     data = json.loads((tmp_path / "tt" / f"{CELL}.json").read_text())
     assert data["inputs"] == ["CLK", "A0", "A1"] and data["constraints"] == stated
     assert [arc["related"] for arc in data["arcs"]] == ["CLK", "A0", "A1"]
-    shape = (len(characterise.SLEWS), len(characterise.LOADS))
+    shape = (len(data["slews"]), len(data["loads"]))
+    assert data["loads"][:4] == list(characterise.LOADS) and data["loads"][-1] == data["max_capacitance"]
     assert shape[0] >= 4 and shape[1] >= 4
     tables = 0
     for arc in data["arcs"]:
@@ -259,3 +262,254 @@ def test_static_cells_read_back(tmp_path):
     assert arc["cell_rise"][row][column] == pytest.approx(arc["cell_fall"][row][column], rel=0.1)
     tie = json.loads((tmp_path / "tt" / "dikeep_tielo_1.json").read_text())
     assert tie["arcs"] == [] and tie["inputs"] == [] and len(tie["leakage"]) == 1
+
+
+# step control
+
+def test_domino_and_static_stepping_in_the_deck():
+    domino = characterise.deck("case", or2(), TT, [characterise.Copy("x", {"CLK": 0, "A0": 0, "A1": 0})], stop=2.0)
+    assert "tran 10p 2.1n 0 200p" in domino and ".option reltol=1e-4 trtol=1" in domino
+    inverter = characterise.Target(schematic.load("dikeep_inv_1", ROOT / "cells"), Path("unused.spice"), ["A", "Y", "VDD", "VSS"])
+    static = characterise.deck("case", inverter, TT, [characterise.Copy("x", {"A": 0})], stop=2.0)
+    assert "tran 2p 2.1n 0 20p" in static and ".option reltol=1e-5 trtol=1" in static
+    point = characterise.deck("case", or2(), TT, [characterise.Copy("x", {"CLK": 0, "A0": 0, "A1": 0})])
+    assert "\nop\n" in point and "reltol" not in point
+
+
+# the step settings against the fixed steps they replace, at one point of each deck kind
+OLD_DOMINO = characterise.Stepping("10p")
+OLD_STATIC = characterise.Stepping("2p")
+OLD_CAPACITANCE = characterise.Stepping("50p")
+
+
+def extracted(name):
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make first")
+    return characterise.target(schematic.load(name, ROOT / "cells"), netlist)
+
+
+def read_with(job, stepping, folder):
+    text = job.deck
+    for line in text.splitlines():
+        if line.startswith("tran "):
+            stop = float(line.split()[2].rstrip("n"))
+            text = text.replace(line, stepping.tran(stop))
+        elif line.startswith(".option reltol"):
+            text = text.replace(line + "\n", "" if not stepping.options else stepping.options + "\n")
+    return job.read(spice.run(text, folder, job.names))
+
+
+def close(new, old, share):
+    return abs(new - old) <= share * abs(old)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name, old, slew, edge", [
+    ("dikeep_or8_gpk_1", OLD_DOMINO, 0.2, "rise"),
+    ("dikeep_inv_1", OLD_STATIC, 0.1, "rise"),
+])
+def test_table_row_against_fixed_step(tmp_path, name, old, slew, edge):
+    target = extracted(name)
+    if target.static:
+        arc = characterise.static_arc(target, "A", "fall")
+    else:
+        arc = characterise.clock_arc(target, "rise", ("A0",))
+    job = characterise.table_jobs(target, TT, arc, "row", [0.004, 0.064], slews=(slew,))[0]
+    new = job.read(spice.run(job.deck, tmp_path / "new", job.names))
+    fixed = read_with(job, old, tmp_path / "old")
+    for column in range(2):
+        assert close(new[f"cell_{edge}"][column], fixed[f"cell_{edge}"][column], 0.005)
+        assert close(new[f"{edge}_transition"][column], fixed[f"{edge}_transition"][column], 0.005)
+        assert close(new[f"{edge}_power"][column], fixed[f"{edge}_power"][column], 0.01)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kind", ["search", "symmetry"])
+def test_probe_decks_against_fixed_step(tmp_path, kind):
+    target = extracted("dikeep_or8_fvcdkss_1")
+    if kind == "search":
+        states = characterise.candidates(target.data[:3], "fall")
+        arcs = [characterise.clock_arc(target, "fall", state) for state in states]
+    else:
+        arcs = [characterise.data_arc(pin) for pin in target.data[:2]]
+    job = characterise.probe_job(target, TT, kind, arcs, lambda found: found)
+    new = job.read(spice.run(job.deck, tmp_path / "new", job.names))
+    old = read_with(job, OLD_DOMINO, tmp_path / "old")
+    for (delay, transition), (old_delay, old_transition) in zip(new, old):
+        assert close(delay, old_delay, 0.005) and close(transition, old_transition, 0.005)
+
+
+@pytest.mark.slow
+def test_capacitance_deck_against_fixed_step(tmp_path):
+    target = extracted("dikeep_or8_gpk_1")
+    job = characterise.capacitance_job(target, TT)
+    new = job.read(spice.run(job.deck, tmp_path / "new", job.names))
+    old = read_with(job, OLD_CAPACITANCE, tmp_path / "old")
+    for pin in ("CLK", "A0"):
+        assert close(new[pin], old[pin], 0.01)
+
+
+# drive limit
+
+@pytest.mark.parametrize("points", [
+    [(0.024, 0.4), (0.064, 0.8)],
+    [(0.064, 0.8), (0.024, 0.4)],
+])
+def test_crossing_by_hand_in_either_order(points):
+    assert characterise.crossing(points, 1.8) == pytest.approx(0.064 + 1.0 * 0.04 / 0.4)
+
+
+def test_crossing_takes_the_two_nearest_points():
+    points = [(0.002, 0.05), (0.1, 1.0), (0.2, 2.0)]
+    assert characterise.crossing(points, 1.8) == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("points, words", [
+    ([(0.024, 0.4)], "two simulated loads"),
+    ([(0.024, 0.8), (0.064, 0.8)], "does not grow"),
+    ([(0.024, 0.8), (0.064, 0.4)], "does not grow"),
+])
+def test_crossing_refused(points, words):
+    with pytest.raises(CharacteriseError, match=words):
+        characterise.crossing(points, 1.8)
+
+
+@pytest.mark.parametrize("slowest, accepted", [
+    (1.8 * (1 - characterise.LIMIT_TOLERANCE / 2) - 1e-6, True), (1.8 * (1 - 2 * characterise.LIMIT_TOLERANCE) + 1e-6, True),
+    (1.8 * (1 - 2 * characterise.LIMIT_TOLERANCE) - 1e-6, False), (1.8 * (1 - characterise.LIMIT_TOLERANCE / 2) + 1e-6, False),
+])
+def test_limit_accepted_within_the_tolerance_below(slowest, accepted):
+    first = {"cell_rise": [[0.5]], "rise_transition": [1.0, slowest]}
+    second = {"cell_fall": [[0.5]], "fall_transition": [1.2, 1.1]}
+    assert characterise.accepted({"a": {0.5: first}, "b": {0.5: second}}, 0.5, 1.8) is accepted
+    assert characterise.accepted({"a": {0.5: second}, "b": {0.5: first}}, 0.5, 1.8) is accepted
+
+
+def test_limit_rounded_down():
+    assert characterise.rounded_down(0.32579) == 0.325
+    assert characterise.rounded_down(1.3549) == 1.35
+    assert characterise.rounded_down(0.0719) == 0.0719
+
+
+@pytest.mark.parametrize("limit, axis", [
+    (0.331, [0.002, 0.008, 0.024, 0.064, 0.128, 0.331]),
+    (0.0719, [0.002, 0.008, 0.024, 0.064, 0.0719]),
+    (0.05, [0.002, 0.008, 0.024, 0.05]),
+    (0.0645, [0.002, 0.008, 0.024, 0.048, 0.0645]),
+])
+def test_load_axis_ends_at_the_limit(limit, axis):
+    assert characterise.load_axis(characterise.LOADS, limit) == axis
+
+
+def test_load_axis_below_the_grid_is_refused():
+    with pytest.raises(CharacteriseError, match="below"):
+        characterise.load_axis(characterise.LOADS, 0.0015)
+
+
+# transitions of a fake cell whose output slews 0.2 ns plus a slope in ns per pF
+def fake_cell(monkeypatch, slope=5.0, fail=False):
+    def run(deck, folder, expected):
+        if fail:
+            raise SpiceError(f"{folder}: ngspice exited with 1")
+        values = {"done": 1}
+        for name in expected:
+            if name == "done":
+                continue
+            label = name[1:]
+            load = float(re.search(rf"Cload{label} \S+ 0 (\S+)p", deck).group(1))
+            rises = f"m_t{label} trig v(out_{label}) val={0.2 * VDD:g} rise" in deck
+            values[name] = {"d": 0.3e-9, "t": (0.2 + slope * load) * 1e-9, "b": 0.0 if rises else VDD,
+                            "a": VDD if rises else 0.0, "q": -1e-13, "l": -1e-12}[name[0]]
+        return values
+    monkeypatch.setattr(spice, "run", run)
+
+
+def limit_of(tmp_path, target=None):
+    target = target or or2()
+    key = (target.name, "tt")
+    arcs = [(characterise.clock_arc(target, "rise", ("A0",)), "clk_rise"),
+            (characterise.clock_arc(target, "fall", ("A0", "A1")), "clk_fall")]
+    plan = {key: (target, TT, arcs)}
+    failed = {}
+    columns = characterise.simulate_columns(plan, {key: characterise.base_loads(target)}, "grid", tmp_path, failed,
+                                            ceiling=None)
+    return characterise.drive_limits(plan, columns, tmp_path, failed), failed, columns
+
+
+def test_drive_limit_of_a_linear_cell(monkeypatch, tmp_path):
+    fake_cell(monkeypatch)
+    limits, failed, columns = limit_of(tmp_path)
+    assert failed == {}
+    assert limits[CELL, "tt"] == characterise.rounded_down((1.8 * 0.99 - 0.2) / 5.0)
+    assert set(columns[CELL, "tt"]["clk_rise"]) == set(characterise.LOADS)
+
+
+def test_drive_limit_inside_the_grid(monkeypatch, tmp_path):
+    fake_cell(monkeypatch, slope=50.0)
+    limits, failed, _ = limit_of(tmp_path)
+    assert failed == {}
+    assert limits[CELL, "tt"] == characterise.rounded_down((1.8 * 0.99 - 0.2) / 50.0)
+    assert characterise.load_axis(characterise.LOADS, limits[CELL, "tt"]) == [0.002, 0.008, 0.024, 0.0316]
+
+
+def test_latch_limit_held(monkeypatch, tmp_path):
+    fake_cell(monkeypatch)
+    latch = characterise.Target(schematic.load("dikeep_or8_fvcdkss_1", ROOT / "cells"), Path("unused.spice"),
+                                subckt_ports_of("dikeep_or8_fvcdkss_1"))
+    limits, failed, _ = limit_of(tmp_path, latch)
+    assert failed == {}
+    assert limits["dikeep_or8_fvcdkss_1", "tt"] == characterise.LATCH_LIMIT
+
+
+def subckt_ports_of(name):
+    return schematic.load(name, ROOT / "cells").ports
+
+
+def test_drive_limit_fails_its_cell_when_ngspice_fails(monkeypatch, tmp_path):
+    fake_cell(monkeypatch, fail=True)
+    limits, failed, _ = limit_of(tmp_path)
+    assert limits == {}
+    assert "exited with 1" in failed[CELL, "tt"]
+
+
+def test_drive_limit_fails_when_the_output_never_slows(monkeypatch, tmp_path):
+    fake_cell(monkeypatch, slope=0.0)
+    limits, failed, _ = limit_of(tmp_path)
+    assert limits == {}
+    assert "does not grow" in failed[CELL, "tt"]
+
+
+def test_table_past_the_largest_slew_is_refused():
+    columns = {0.1: {"cell_rise": [0.5], "rise_transition": [1.7]}, 0.2: {"cell_rise": [0.9], "rise_transition": [1.81]}}
+    assert characterise.assembled(columns, [0.1], "case")["rise_transition"] == [[1.7]]
+    with pytest.raises(CharacteriseError, match="beyond the largest slew"):
+        characterise.assembled(columns, [0.1, 0.2], "case")
+
+
+# a second simulation of dikeep_inv_1 at its limit, with a fixed 1 ps step
+@pytest.mark.slow
+def test_inverter_slew_at_its_drive_limit(tmp_path):
+    data = json.loads((ROOT / "build" / "char" / "tt" / "dikeep_inv_1.json").read_text())
+    netlist = ROOT / "build" / "extracted" / "dikeep_inv_1.spice"
+    limit, slew = data["max_capacitance"], data["slews"][-1]
+    ramp = slew / 0.6
+    deck = f"""* dikeep_inv_1 at its drive limit
+{spice.header(TT)}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Va a 0 pwl(0 0 0.5n 0 {0.5 + ramp:.6f}n {{vdd}} 12n {{vdd}} {12 + ramp:.6f}n 0)
+X1 a y vdd 0 dikeep_inv_1
+C1 y 0 {limit}p
+.control
+tran 1p 24n
+meas tran fall trig v(y) val={0.8 * VDD} fall=1 targ v(y) val={0.2 * VDD} fall=1
+meas tran rise trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1
+echo "fall = $&fall"
+echo "rise = $&rise"
+.endc
+.end
+"""
+    found = spice.run(deck, tmp_path, ["fall", "rise"])
+    slowest = max(found.values()) * 1e9
+    assert slew * (1 - 2.5 * characterise.LIMIT_TOLERANCE) <= slowest <= slew

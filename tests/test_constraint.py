@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 from pathlib import Path
 
@@ -489,3 +490,59 @@ def test_spice_latch_setup_grows_with_load(monkeypatch, tmp_path):
         assert {entry["load"] for entry in found} == {given}
         values[given] = found[0]["value"]
     assert values[0.03] > values[constraint.LOAD] + 0.01, values
+
+
+# several loads: each kind stated at the load where it is strictest
+
+def fake_searches(monkeypatch, values):
+    """values[load][pin] is the boundary of every search at that load"""
+    asked = []
+
+    def searched(cell, netlist, corner, folder, requests, load=constraint.LOAD):
+        asked.extend((kind, pin, load) for kind, pin in requests)
+        return {(kind, pin): values[load][pin] for kind, pin in requests}
+
+    monkeypatch.setattr(constraint, "searched", searched)
+    monkeypatch.setattr(constraint, "works", lambda *args, **kwargs: True)
+    return asked
+
+
+def or8_gpk():
+    return schematic.load("dikeep_or8_gpk_1", ROOT / "cells")
+
+
+@pytest.mark.parametrize("stricter", [0.02, 0.032])
+def test_strictest_load_in_either_order(monkeypatch, tmp_path, stricter):
+    other = 0.032 if stricter == 0.02 else 0.02
+    values = {stricter: {f"A{index}": -0.25 for index in range(8)}, other: {f"A{index}": -0.30 for index in range(8)}}
+    fake_searches(monkeypatch, values)
+    monkeypatch.setattr(constraint, "farthest", lambda layout, pin, inputs: "A7")
+    found = constraint.measure(or8_gpk(), Path("unused.spice"), "tt", tmp_path, layout="unused.gds", loads=(0.02, 0.032))
+    assert {(item["value"], item["load"]) for item in found} == {(-0.25, stricter)}
+
+
+def test_wide_group_searched_only_at_its_strictest_load(monkeypatch, tmp_path):
+    wide = {f"A{index}": -0.25 - 0.01 * index for index in range(8)}
+    values = {0.02: {pin: value - 0.05 for pin, value in wide.items()}, 0.032: wide}
+    asked = fake_searches(monkeypatch, values)
+    monkeypatch.setattr(constraint, "farthest", lambda layout, pin, inputs: "A7")
+    found = constraint.measure(or8_gpk(), Path("unused.spice"), "tt", tmp_path, layout="unused.gds", loads=(0.02, 0.032))
+    assert {item["pin"]: item["value"] for item in found} == wide
+    assert {item["load"] for item in found} == {0.032}
+    assert sorted(pin for _, pin, load in asked if load == 0.02) == ["A0", "A7"]
+    assert len([pin for _, pin, load in asked if load == 0.032]) == 8
+
+
+# the latch's characterised setup, stated at the load where it is strictest (the drive
+# limit), simulated a second time at that load
+@pytest.mark.slow
+def test_spice_latch_setup_verified_at_its_limit(tmp_path):
+    path = ROOT / "build" / "char" / "tt" / f"{LATCH}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    data = json.loads(path.read_text())
+    stated = next(entry for entry in data["constraints"] if entry["type"] == "setup_falling" and entry["pin"] == "A0")
+    assert stated["load"] == data["max_capacitance"]
+    verdict = constraint.verify(load(LATCH), extracted(LATCH), TT, stated, tmp_path)
+    assert verdict.works and verdict.disturbed, verdict.levels
+    assert f"Cload out 0 {stated['load']}p" in (tmp_path / "stated" / "deck.sp").read_text()

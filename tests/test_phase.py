@@ -33,7 +33,7 @@ def test_readout_block():
     netlist, sdc = ROOT / "block" / "dikeep_readout.v", ROOT / "block" / "dikeep_readout.sdc"
     result, instances = phase.check(netlist, "dikeep_readout", sdc, CELLS)
     assert result == []
-    assert instances == 14
+    assert instances == 15
 
 
 # refused, each for its own reason

@@ -112,7 +112,9 @@ def test_rebuild_identical(tmp_path):
     (lambda data: data["capacitance"].pop("A5"), "no capacitance for A5"),
     (lambda data: data["arcs"][0]["cell_rise"].pop(), "cell_rise is not 4 by 4"),
     (lambda data: data["arcs"][0]["rise_transition"][1].append(0.5), "rise_transition is not 4 by 4"),
-    (lambda data: data.update(loads=[0.001, 0.008, 0.024, 0.064]), "2 different grids"),
+    (lambda data: data.update(slews=[0.05, 0.2, 0.6, 1.4]), "2 different slews"),
+    (lambda data: data.update(max_capacitance=0.0641), "max_capacitance 0.0641 is not the last load 0.064"),
+    (lambda data: data.pop("max_capacitance"), "max_capacitance None is not the last load"),
     (lambda data: data.update(corner="ss"), "characterised at ss, not tt"),
     (lambda data: data["constraints"][0].update(type="setup_sometimes"), "constraint type setup_sometimes"),
     (lambda data: data["constraints"][0].update(edge="both"), "constraint edge both"),
@@ -218,6 +220,30 @@ def test_missing_cell(tmp_path, library_text):
         verilog.write(path, ["dikeep_or16_gpk_1"])
 
 
-def test_outputs_limit_the_load_to_the_grid(library_text):
+def test_outputs_limit_the_load_to_their_own_axis(library_text):
     for name, pin in ((DOMINO, "OUT"), (LATCH, "OUT"), (INVERTER, "Y"), (TIE, "HI")):
         assert float(cell_group(library_text, name).get_group("pin", pin)["max_capacitance"]) == 0.064
+
+
+def extended(data):
+    data["loads"].append(0.3)
+    data["max_capacitance"] = 0.3
+    for arc in data["arcs"]:
+        for key in liberty.TABLES + ("rise_power", "fall_power"):
+            for line in arc.get(key, []):
+                line.append(line[-1] * 2)
+
+
+def test_axis_and_limit_of_each_cell(tmp_path):
+    text = written(tmp_path, extended)
+    out = cell_group(text, DOMINO).get_group("pin", "OUT")
+    assert float(out["max_capacitance"]) == 0.3
+    timing = out.get_groups("timing")[0]
+    assert [float(value) for value in timing.get_group("cell_rise").get_array("index_2")[0]] == [0.002, 0.008, 0.024, 0.064, 0.3]
+    inverter = cell_group(text, INVERTER).get_group("pin", "Y").get_groups("timing")[0]
+    assert [float(value) for value in inverter.get_group("cell_rise").get_array("index_2")[0]] == [0.002, 0.008, 0.024, 0.064]
+
+
+def test_max_transition_at_the_top_of_the_slew_index(library_text):
+    assert float(parse_liberty(library_text)["default_max_transition"]) == 1.5
+    assert library_text.count("max_transition") == 1

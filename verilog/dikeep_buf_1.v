@@ -5,6 +5,6 @@ module dikeep_buf_1 (A, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.231, 0.2352);
+    (A => Y) = (0.2151, 0.2181);
   endspecify
 endmodule

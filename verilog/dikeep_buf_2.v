@@ -5,6 +5,6 @@ module dikeep_buf_2 (A, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.1887, 0.1905);
+    (A => Y) = (0.1855, 0.1884);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module dikeep_buf_4 (A, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.1826, 0.1817);
+    (A => Y) = (0.1855, 0.1868);
   endspecify
 endmodule

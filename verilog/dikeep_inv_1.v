@@ -5,6 +5,6 @@ module dikeep_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1214, 0.1361);
+    (A => Y) = (0.1097, 0.1171);
   endspecify
 endmodule

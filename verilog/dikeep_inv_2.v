@@ -5,6 +5,6 @@ module dikeep_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0781, 0.0863);
+    (A => Y) = (0.0805, 0.0839);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module dikeep_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0559, 0.0605);
+    (A => Y) = (0.0617, 0.0639);
   endspecify
 endmodule

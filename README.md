@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment `.venv` with the packages in `requirements.txt` and marks it with the file `.venv/installed`, builds every cell into `build/gds` and `build/lef`, extracts each cell with `signoff extract signoff/dikeep.toml` into `build/extracted`, characterises the extracted netlists in ngspice at tt, ss and ff into `build/char`, and writes the Liberty files to `build/lib` and the Verilog models to `build/verilog`. It then builds the read-out block in `block/` with OpenROAD into `build/block`, and runs the block's STA at tt and ss, its phase and spacing checks and its gate-level simulation (`make -C block`, described in the block document). `make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`. The unit tests read the library cells, extracted netlists, characterisation and routed block from `build/`, so `make unit` first brings the build up to date. A file missing from `build/` fails its test.
+`make` creates the virtual environment `.venv` with the packages in `requirements.txt` and marks it with the file `.venv/installed`, builds every cell into `build/gds` and `build/lef`, extracts each cell with `signoff extract signoff/dikeep.toml` into `build/extracted`, characterises the extracted netlists in ngspice at tt, ss and ff into `build/char`, and writes the Liberty files to `build/lib` and the Verilog models to `build/verilog`. It then builds the read-out block in `block/` with OpenROAD into `build/block`, and runs the block's STA at tt, ss and ff, its phase and spacing checks and its gate-level simulation (`make -C block`, described in the block document). `make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, where they are committed. `make test` runs the unit tests and then `signoff run signoff/dikeep.toml`. The unit tests read the library cells, extracted netlists, characterisation and routed block from `build/`, so `make unit` first brings the build up to date. A file missing from `build/` fails its test.
 
 ## Sign-off
 
@@ -70,6 +70,7 @@ The project's own checks run on their own as well:
 | `python -m dikeep.rating cells/*.sp` | every device is an hv device at its rated gate length, and no supply is above 3.3 V |
 | `python -m dikeep.access build/gds/*.gds` | every signal pin offers two Via1 landings on the block's Metal2 tracks |
 | `python -m dikeep.characterise --corner tt dikeep_or8_gpk_1` | one cell at one corner, into `build/char` |
+| `python -m dikeep.midpoint --corner tt dikeep_inv_2` | every table of a characterised cell against a fresh simulation at the midpoint of each grid cell (a study, not run in CI) |
 | `make -C block phase` (`python -m dikeep.phase`) | the block obeys the domino phase rule that STA cannot see |
 | `make -C block spacing` (`python -m dikeep.spacing`) | the held FVCDK-SS outputs keep twice the minimum spacing in the routed DEF |
-| `make -C block timing sim` (`python -m dikeep.timing`) | no setup or hold violation at tt and ss, and the gate-level simulation matches the block's function |
+| `make -C block timing sim` (`python -m dikeep.timing`) | no setup, hold, max capacitance, max slew or clock slew violation at tt, ss and ff, and the gate-level simulation matches the block's function |
