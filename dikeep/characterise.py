@@ -393,9 +393,11 @@ LIMIT_TOLERANCE = 0.01
 LIMIT_SETTLE = 14.0
 LIMIT_DIGITS = 3
 
-# a latch's setup_falling grows with its load (7.4 ps per fF at ss), and past about
-# 40 fF at ss it leaves the constraint search's span, so the latch limit is held there
-LATCH_LIMIT = 0.032
+# A latch's setup_falling grows with its load (7.4 ps per fF at ss) and is stated at
+# the limit, while signoff's arcs check finds the cell disturbed 30% short of it at one
+# grid point of its own. At 32 fF the OR8's setup at ss (704 ps) was 43% above what the
+# cell needs there (493 ps), so the latch limit is held to 24 fF.
+LATCH_LIMIT = 0.024
 
 
 def base_loads(target):
