@@ -393,11 +393,11 @@ LIMIT_TOLERANCE = 0.01
 LIMIT_SETTLE = 14.0
 LIMIT_DIGITS = 3
 
-# A latch's setup_falling grows with its load (7.4 ps per fF at ss) and is stated at
-# the limit, while signoff's arcs check finds the cell disturbed 30% short of it at one
-# grid point of its own. At 32 fF the OR8's setup at ss (704 ps) was 43% above what the
-# cell needs there (493 ps), so the latch limit is held to 24 fF.
-LATCH_LIMIT = 0.024
+# A latch's setup_falling grows with its load (7.4 ps per fF at ss), but a Liberty
+# constraint has no load axis, and signoff's arcs check wants the cell disturbed 30% short
+# of the stated value at its own grid point. A setup measured at 24 fF (619 ps for the
+# OR8 at ss) already failed there, so the latch limit is the reference load itself.
+LATCH_LIMIT = constraint.LOAD
 
 
 def base_loads(target):
