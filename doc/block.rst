@@ -47,7 +47,7 @@ Four first-level domino gates, one for each topology and fan-in of the GPK and F
      - output
      - constant 1 (``dikeep_tiehi_1``)
 
-FLAG[1] and FLAG[2] reach the OR8 FVCDK-SS gate through ``dikeep_buf_1`` and ``dikeep_buf_2``, which keeps the second level a positive-unate function of the first. Each FVCDK-SS output drives small inputs only (``dikeep_buf_4`` and ``dikeep_buf_1``, or ``dikeep_inv_2``), because its max_capacitance is held to 32 fF, the load at which its constraints are measured (the characterisation document, section "Drive limits"). ``dikeep_inv_4`` on ANY_N therefore follows ``dikeep_buf_1``. Of the netlists tried with that limit, this one also keeps the coupling that the routed held nets can collect under the benches' 3 fF aggressor (any8 2.58 fF, any16 1.39 fF by study/coupling on a trial route of the views of run C). Driving ``dikeep_inv_4`` from ANY instead gave 6.35 fF on any16, and moving it to WIDE 5.08 to 7.43 fF.
+FLAG[1] and FLAG[2] reach the OR8 FVCDK-SS gate through ``dikeep_buf_1`` and ``dikeep_buf_2``, which keeps the second level a positive-unate function of the first. Each FVCDK-SS output drives small inputs only (``dikeep_buf_4`` and ``dikeep_buf_1``, or ``dikeep_inv_2``), because its max_capacitance is held to 20 fF, the load at which its constraints are measured (the characterisation document, section "Drive limits"). ``dikeep_inv_4`` on ANY_N therefore follows ``dikeep_buf_1``. Of the netlists tried with that limit, this one also keeps the coupling that the routed held nets can collect under the benches' 3 fF aggressor (any8 2.58 fF, any16 1.39 fF by study/coupling on the route of commit 74b6106). In trial routes of the views of commit 39c2f4f, driving ``dikeep_inv_4`` from ANY instead gave 6.35 fF on any16, and moving it to WIDE gave 5.08 to 7.43 fF. With the 20 fF latch limit, a ``dikeep_buf_1`` alone on any8, ahead of both ``dikeep_buf_4`` and ``dikeep_inv_4``, gave 3.37 to 4.00 fF on any16.
 
 Interface timing
 ----------------
@@ -75,7 +75,7 @@ ALIVE is constant and carries no output delay.
 Floorplan
 ---------
 
-The core origin lies on a multiple of the site width (0.48 um) in x and of the row height (7.56 um) in y, so the Metal2 tracks at offset 0 pass over the Via1 landings of every placed cell in either orientation. The core size follows from the netlist's cell area and the utilisation setting. The rows are at least two tap distances plus two tap widths long, because tapcell places the first inner tap of a flipped row two distances from its start. The figures below are from run C (``make`` on eight cores of the commit that added ``dikeep_buf_1`` before ``dikeep_inv_4`` on ANY_N).
+The core origin lies on a multiple of the site width (0.48 um) in x and of the row height (7.56 um) in y, so the Metal2 tracks at offset 0 pass over the Via1 landings of every placed cell in either orientation. The core size follows from the netlist's cell area and the utilisation setting. The rows are at least two tap distances plus two tap widths long, because tapcell places the first inner tap of a flipped row two distances from its start. The figures below are from ``make`` on eight cores of commit 74b6106 (run C of the characterisation document).
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,7 @@ The worst setup slack includes the borrow left before each latch closes.
 Phase rule
 ----------
 
-``python -m dikeep.phase`` (target ``phase``) reads the routed netlist with Yosys and the SDC, and refuses what STA cannot see. Every data input of a domino gate must come from a tie cell, from an input port with an input delay against the CLK fall, from a flip-flop on the CLK fall, or from a GPK or FVCDK output of the same clock through positive-unate static cells only. A GPK or FVCDK output may reach only such inputs, output ports with an output delay against the CLK fall and flip-flops on the CLK fall. An FVCDK-SS output may reach static cells, flip-flops on the CLK rise and output ports with an output delay, never a domino input. Every domino clock pin must be reached from the clock port through an even count of inversions. The block netlist passes with 15 cell instances, and the routed netlist with its clock buffers and ties (22 instances in run C), with no finding.
+``python -m dikeep.phase`` (target ``phase``) reads the routed netlist with Yosys and the SDC, and refuses what STA cannot see. Every data input of a domino gate must come from a tie cell, from an input port with an input delay against the CLK fall, from a flip-flop on the CLK fall, or from a GPK or FVCDK output of the same clock through positive-unate static cells only. A GPK or FVCDK output may reach only such inputs, output ports with an output delay against the CLK fall and flip-flops on the CLK fall. An FVCDK-SS output may reach static cells, flip-flops on the CLK rise and output ports with an output delay, never a domino input. Every domino clock pin must be reached from the clock port through an even count of inversions. The block netlist passes with 15 cell instances, and the routed netlist with its clock buffers and ties (22 instances in ``make`` of commit 74b6106), with no finding.
 
 Held-output spacing
 -------------------

@@ -29,6 +29,23 @@ Every cell is characterised on the netlist that ``signoff extract signoff/dikeep
 
 The Verilog models in ``verilog/`` take their specify delays from the tt Liberty file, at the table point nearest 0.1 ns of input slew and 20 fF, and their timing checks from its constraints.
 
+Runs
+----
+
+Figures in this document come from these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - C
+     - ``make`` on eight cores of commit 7100184, which wrote ``build/char``, the Liberty files in ``lib/`` and the routed block
+   * - S
+     - the characteriser of the working tree before commit 39c2f4f, with the step settings of the table below, at tt, ss and ff, compared point by point with the characterisation of ``make`` at commit ef62201 (fixed steps)
+   * - M
+     - ``python -m dikeep.midpoint --corner tt --corner ss --corner ff`` on the characterisation of commit 39c2f4f, every logic cell but the tie cells, on four cores. Its latch tables ended at 32 fF. Those of run C drop that column and keep every other point, so their midpoints are a subset of run M's
+
 Method
 ------
 
@@ -65,7 +82,7 @@ At ngspice's default ``vntol`` the tighter ``reltol`` leaves the DC point of a d
      - 0.002, 0.008, 0.024, 0.064, then doubled to the drive limit
    * - FVCDK-SS gates
      - 0.05, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8
-     - 0.002, 0.008, 0.024, 0.032
+     - 0.002, 0.008, 0.02
    * - inverters and buffers
      - 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8
      - 0.002, 0.004, 0.008, 0.016, 0.032, 0.064, then doubled to the drive limit
@@ -77,16 +94,125 @@ Between grid points
 
 ``python -m dikeep.midpoint`` simulates every arc at the midpoint of every grid cell (the middle slew and the middle load of two neighbouring points) and compares it with the bilinear value of the table, as a timing tool reads it. A delay may differ by at most 2%. Output slews are reported beside it. The study is not part of CI, because it costs as much as the tables. ``tests/test_midpoint.py`` simulates one midpoint of dikeep_inv_2 (the first grid cell) and one of dikeep_buf_4 at tt in every CI run.
 
-MIDPOINT_TABLE
+The table gives the largest deviation of the table from the fresh simulation over all midpoints, in percent of the fresh value, from run M. A negative value means that the table is optimistic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Delay tt / ss / ff (%)
+     - Output slew tt / ss / ff (%)
+   * - dikeep_inv_1
+     - -1.64 / -1.70 / -1.70
+     - +1.78 / +1.65 / -1.44
+   * - dikeep_inv_2
+     - -1.64 / -1.70 / -1.72
+     - +1.77 / -2.35 / -2.14
+   * - dikeep_inv_4
+     - -1.67 / -1.98 / -1.76
+     - -4.53 / +2.04 / -1.73
+   * - dikeep_buf_1
+     - -0.60 / -0.53 / -0.64
+     - -0.89 / +0.53 / +0.73
+   * - dikeep_buf_2
+     - -0.63 / -0.59 / -0.69
+     - -1.14 / -0.73 / +1.17
+   * - dikeep_buf_4
+     - -0.64 / -0.61 / -0.67
+     - +0.76 / -0.77 / +0.83
+   * - dikeep_or8_gpk_1
+     - +0.97 / +1.10 / +1.22
+     - +1.76 / +1.09 / +2.96
+   * - dikeep_or8_fvcdk_1
+     - -1.10 / -0.83 / -1.11
+     - +1.76 / +1.68 / +2.29
+   * - dikeep_or8_fvcdkss_1
+     - -1.39 / -0.84 / -1.98
+     - -0.73 / +0.82 / +1.38
+   * - dikeep_or16_gpk_1
+     - +1.04 / +0.83 / +0.97
+     - -1.29 / -1.00 / +2.25
+   * - dikeep_or16_fvcdk_1
+     - +1.07 / +0.86 / -0.98
+     - +1.39 / +1.56 / +1.46
+   * - dikeep_or16_fvcdkss_1
+     - -0.91 / -0.58 / -1.26
+     - +0.73 / -0.54 / +0.73
+
+Output slews are reported and not held to 2%. The largest deviation, 4.53% for dikeep_inv_4 at tt, lies at the fastest input edges into the smallest loads, where the output slew lasts about 30 ps.
 
 Drive limits
 ~~~~~~~~~~~~
 
 The ``max_capacitance`` of an output is the load at which its slowest edge over the slew index reaches the top of the index, 1.8 ns, at the corner of the Liberty file. The tables on the grid's loads give a first estimate from the line through the two points nearest 1.8 ns. Each round then simulates the slowest slew row of every arc at the estimate, and the estimate moves along the line through the two points nearest the target, until the slowest edge lies between 0.98 and 0.995 of 1.8 ns, for at most six rounds. The limit is rounded down to three digits and becomes the last point of the load axis, and the whole column is simulated there. A table that passes 1.8 ns anywhere on its axis fails the cell. ``test_inverter_slew_at_its_drive_limit`` simulates dikeep_inv_1 at its tt limit once more with a fixed 1 ps step and finds its slowest edge between 0.975 and 1.0 of 1.8 ns.
 
-A latch's setup_falling grows with its load (about 7.4 ps per fF at ss), and above about 40 fF at ss it leaves the 1 ns span of the constraint search. The latch's ``max_capacitance`` is therefore held to 32 fF, the load at which its constraints are measured. The tie cells have no edge of their own and keep the grid's 64 fF.
+A latch's setup_falling grows with its load (about 7.4 ps per fF at ss), but a Liberty constraint has no load axis, and signoff's arcs check simulates it at one grid point of its own and needs the cell disturbed 30% short of it there. In the clean-clone CI runs of commit 39c2f4f (latch limit 32 fF) the OR8 FVCDK-SS setup at ss was stated as 704 ps and the cell worked at 493 ps on every input, and in those of commit 74b6106 (24 fF) it was stated as 619 ps and the cell worked at 433 ps. The latch's ``max_capacitance`` is therefore held to 20 fF, the load at which its constraints are measured. The tie cells have no edge of their own and keep the grid's 64 fF.
 
-LIMIT_TABLE
+The table gives ``max_capacitance`` in fF from run C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - ff
+   * - dikeep_inv_1
+     - 321
+     - 205
+     - 437
+   * - dikeep_inv_2
+     - 646
+     - 409
+     - 875
+   * - dikeep_inv_4
+     - 1290
+     - 821
+     - 1760
+   * - dikeep_buf_1
+     - 334
+     - 210
+     - 456
+   * - dikeep_buf_2
+     - 668
+     - 422
+     - 913
+   * - dikeep_buf_4
+     - 1330
+     - 843
+     - 1820
+   * - dikeep_or8_gpk_1
+     - 328
+     - 204
+     - 450
+   * - dikeep_or8_fvcdk_1
+     - 328
+     - 204
+     - 450
+   * - dikeep_or8_fvcdkss_1
+     - 20
+     - 20
+     - 20
+   * - dikeep_or16_gpk_1
+     - 319
+     - 188
+     - 449
+   * - dikeep_or16_fvcdk_1
+     - 325
+     - 196
+     - 448
+   * - dikeep_or16_fvcdkss_1
+     - 20
+     - 20
+     - 20
+   * - dikeep_tiehi_1
+     - 64
+     - 64
+     - 64
+   * - dikeep_tielo_1
+     - 64
+     - 64
+     - 64
 
 Models
 ------
@@ -122,7 +248,7 @@ Constraints
 
 Constraints are measured by ``dikeep.constraint`` at 0.1 ns of slew on both pins, each as the point where the output is disturbed, found by 12 steps of bisection between -1 and 1 ns from the clock edge. The 12 steps of one search run as a loop inside one ngspice process, which moves the data and clock sources with ``alter`` between transient runs. OUT works while it stays within 10% of VDD of its rail. The stated value is the working end of the last bracket, rounded to 4 digits, with no margin. A0 and the input farthest from it in the layout are measured at every corner. Where they lie within 1% of each other the worse of the two is stated for every input, and otherwise every input is searched and stated on its own.
 
-The GPK and FVCDK gates are measured at 20 fF. A latch is measured at 20 fF and at its drive limit (32 fF): both probes are searched at both loads, the load that makes each kind of constraint strictest is kept, only that load is searched on the other inputs, and the stricter value is stated with its load. In run C every setup of the FVCDK-SS gates came from 32 fF and every hold from 20 fF.
+Every constraint is measured at 20 fF. ``dikeep.constraint`` can measure a kind at several loads and state it at the strictest (both probes are searched at every load, and only the strictest load is searched on the other inputs), and the characteriser asks it, for a latch, for the reference load and the latch's drive limit, which is the reference load itself.
 
 A rising input just after CLK falls and a falling input just after CLK rises were both simulated for the GPK and FVCDK gates at every corner and did not disturb OUT (0.2% to 0.3% of VDD), so these gates have no hold constraint. The setup values of these gates are negative: a falling input may trail the CLK rise by the stated time before OUT leaves 10% of VDD, because FOOT, charged through that input during precharge, must discharge before DYN can.
 
@@ -165,10 +291,10 @@ The table gives the strictest value over the inputs of each cell, from run C.
      - -0.2827
    * - dikeep_or8_fvcdkss_1
      - setup_falling (rise)
-     - 32
-     - 0.3863
-     - 0.7042
-     - 0.2710
+     - 20
+     - 0.3301
+     - 0.5762
+     - 0.2417
    * - dikeep_or8_fvcdkss_1
      - hold_falling (rise)
      - 20
@@ -177,16 +303,16 @@ The table gives the strictest value over the inputs of each cell, from run C.
      - -0.1186
    * - dikeep_or8_fvcdkss_1
      - setup_rising (fall)
-     - 32
-     - -0.1655
-     - -0.1909
-     - -0.1333
+     - 20
+     - -0.1713
+     - -0.2265
+     - -0.1352
    * - dikeep_or16_fvcdkss_1
      - setup_falling (rise)
-     - 32
-     - 0.5274
-     - 0.9180
-     - 0.3667
+     - 20
+     - 0.4600
+     - 0.7930
+     - 0.3287
    * - dikeep_or16_fvcdkss_1
      - hold_falling (rise)
      - 20
@@ -195,10 +321,10 @@ The table gives the strictest value over the inputs of each cell, from run C.
      - -0.1572
    * - dikeep_or16_fvcdkss_1
      - setup_rising (fall)
-     - 32
-     - -0.1977
-     - -0.1782
-     - -0.1616
+     - 20
+     - -0.2065
+     - -0.2534
+     - -0.1645
 
 The constraint tables are 1 by 1, so a load below the measured one moves the true boundary. At 2 fF the GPK setup is -0.2583 ns (against -0.2866 ns at 20 fF) and the FVCDK-SS hold -0.123 ns (against -0.149 ns), both stricter than stated (runs of commit 12cd958). Below about 10 fF the FVCDK-SS OUT rises past 10% of VDD at every CLK rise that follows a precharge in which an input was high, whatever the data timing, because FOOT shares its charge with OUT through MISO and MON. Its setup_rising therefore does not exist at the smallest load of the tables, and the searches cannot be run there.
 
@@ -236,7 +362,7 @@ The CLK rise energy cannot be checked against C V^2. OUT's own capacitance of 8.
 Results
 -------
 
-The table gives each cell's figures at 0.2 ns of input slew and 24 fF, a grid point, from the Liberty files of ``make`` at commit 12cd958. For FVCDK-SS, CLK fall means the CLK rise that takes a held 1 to 0.
+The table gives each cell's figures at 0.2 ns of input slew and 24 fF (20 fF for the FVCDK-SS gates, whose load axis ends there), grid points, from the characterisation of run C. For FVCDK-SS, CLK fall means the CLK rise that takes a held 1 to 0.
 
 .. list-table::
    :header-rows: 1
@@ -250,51 +376,53 @@ The table gives each cell's figures at 0.2 ns of input slew and 24 fF, a grid po
      - CLK capacitance (fF)
    * - dikeep_or8_gpk_1
      - tt / ss / ff
-     - 507.0 / 807.7 / 375.6
-     - 769.6 / 1169 / 593.2
-     - 504.5 / 777.6 / 386.6
-     - 3.0 / 3.0 / 3.1
-     - 9.1 / 8.7 / 9.4
+     - 506.9 / 806.3 / 375.6
+     - 768.9 / 1168 / 592.7
+     - 504.4 / 776.5 / 386.7
+     - 3.1 / 3.0 / 3.1
+     - 9.0 / 8.7 / 9.3
    * - dikeep_or8_fvcdk_1
      - tt / ss / ff
-     - 460.9 / 730.7 / 339.2
-     - 765.4 / 1162 / 590.6
-     - 457.6 / 695.5 / 354.0
+     - 460.9 / 730.2 / 339.2
+     - 764.8 / 1161 / 590.1
+     - 457.6 / 694.9 / 354.0
      - 2.7 / 2.6 / 2.7
      - 9.3 / 8.9 / 9.5
    * - dikeep_or8_fvcdkss_1
      - tt / ss / ff
-     - 463.8 / 747.9 / 335.8
-     - 491.2 / 792.2 / 354.8
-     - 486.9 / 743.7 / 375.2
+     - 446.2 / 718.8 / 323.3
+     - 451.6 / 726.1 / 326.9
+     - 468.0 / 712.3 / 361.7
      - 2.7 / 2.6 / 2.8
      - 13.9 / 13.4 / 14.4
    * - dikeep_or16_gpk_1
      - tt / ss / ff
-     - 598.2 / 960.0 / 440.9
-     - 1116 / 1713 / 848.9
-     - 575.6 / 899.6 / 435.8
-     - 2.8 / 2.7 / 2.9
-     - 10.6 / 10.2 / 10.9
+     - 674.3 / 1096 / 493.1
+     - 1112 / 1709 / 845.8
+     - 649.7 / 1033 / 486.6
+     - 2.7 / 2.4 / 2.7
+     - 11.5 / 10.9 / 11.8
    * - dikeep_or16_fvcdk_1
      - tt / ss / ff
-     - 575.1 / 917.4 / 424.1
-     - 1150 / 1767 / 874.6
-     - 548.1 / 849.3 / 417.3
-     - 2.7 / 2.5 / 2.8
-     - 11.9 / 11.3 / 12.2
+     - 614.9 / 987.6 / 451.2
+     - 1136 / 1742 / 864.6
+     - 593.6 / 927.3 / 449.8
+     - 3.0 / 2.8 / 3.0
+     - 12.2 / 11.6 / 12.5
    * - dikeep_or16_fvcdkss_1
      - tt / ss / ff
-     - 528.7 / 853.7 / 383.4
-     - 558.5 / 899.0 / 412.2
-     - 535.9 / 827.6 / 409.4
-     - 2.4 / 2.3 / 2.5
-     - 16.9 / 15.9 / 17.3
+     - 557.8 / 906.6 / 403.1
+     - 525.5 / 844.1 / 388.2
+     - 571.6 / 889.6 / 435.0
+     - 2.4 / 2.2 / 2.5
+     - 15.4 / 14.5 / 15.9
 
 Run time
 --------
 
-In the run of commit 12cd958 on 8 cores the characterisation of all eleven cells at three corners took 299 s of wall time and 2333 s of CPU. Before the OR16 FVCDK-SS cell joined the library and the settling time grew from 3.5 ns to 5 ns, ten cells took 148 s and about 1130 s (commit 0f413c3), of which the constraint searches took about 250 s. The extraction takes about 3 s. The stage times on two cores are in "Continuous integration".
+In run C the characterisation of the nineteen cells at three corners took 248 s of wall time and 1865 s of CPU on eight cores, while a block trial shared the machine. In the run of commit 12cd958 the eleven cells of that time took 299 s and 2333 s, and in ``make`` at commits c884857 and 9ddd240 the nineteen cells took 2200 to 2256 s of CPU. The stage times on two cores are in "Continuous integration".
+
+A profile of one whole characterisation of the working tree before commit 39c2f4f (every deck of the run simulated again on its own, 1668 s of CPU) gave these shares: the constraint searches 484 s, the tables on the grid's loads 520 s, the table columns above 64 fF 240 s, the clock-fall side-state searches 177 s (the OR16 gates search 33 states in one deck), the input capacitance decks 134 s and the rest 113 s. Each latch is searched at two loads, and the setup_rising of dikeep_or16_fvcdkss_1 differs by more than 1% between its inputs (A6 and A11 by 1.4% at tt, A6 and A1 by 2.3% at ss in run C), so every input is searched at one of them. A maximum step of 200 ps in place of 50 ps in the constraint searches halved their CPU time for dikeep_or16_fvcdkss_1 at tt (79.6 s to 39.2 s) and moved one setup by 1 ps (0.5%). It is not taken yet.
 
 Sign-off
 --------

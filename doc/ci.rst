@@ -6,39 +6,48 @@ CI runs ``bash .ci/run`` in a fresh clone with an empty HOME. The script install
 Stage times
 -----------
 
-The table is one run of ``HOME=$(mktemp -d) CI=true bash .ci/run`` in a clone of commit 79b4514, which pinned itself to two cores of the development machine, with nineteen cells, the routed block and the six testbenches. Times are wall-clock seconds as the script printed them. The run ended with exit 0 and SIGNOFF OPEN, with every open item on the pending list.
+The table gives two runs of ``HOME=$(mktemp -d) CI=true bash .ci/run`` in clean clones of commit 74b6106 beside the shared folder, started together and pinned to cores 2 and 3 and to cores 4 and 5 of the development machine, with nineteen cells, the routed block and the six testbenches. Times are wall-clock seconds as the script printed them. Both runs ended with SIGNOFF FAIL: arcs found the FVCDK-SS OR8 setup at ss, stated at 24 fF, more than 30% above what the cell needs at signoff's own grid point (the characterisation document, section "Drive limits"). The next commit holds the latch limit to 20 fF, which changes only the latch tables and constraints. Every other check passed or was open on the pending list.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Time (s)
+     - Time, run 1 (s)
+     - Time, run 2 (s)
      - Budget of the plan (s)
    * - install (virtual environment and packages)
-     - 48
+     - 45
+     - 44
      - 240, with the unit tests
    * - layouts of every cell (19 cells)
-     - 69
+     - 64
+     - 57
      - 300
    * - extraction (``signoff extract``)
      - 8
+     - 8
      - 900, with the characterisation
    * - characterisation at tt, ss and ff
-     - 951
+     - 771
+     - 781
      - 900, with the extraction
-   * - block place and route, STA, phase and spacing checks, gate-level simulation
-     - 63
+   * - block place and route, STA at tt, ss and ff, phase and spacing checks, gate-level simulation
+     - 42
+     - 41
      - 360
-   * - unit tests
-     - 225
+   * - unit tests (623 passed, 2 listed misses)
+     - 128
+     - 127
      - 240, with the install
    * - signoff run, whole
-     - 1224
+     - 1231
+     - 1248
      - 1500
    * - total
-     - 2590
+     - 2292
+     - 2309
      - 3600
 
-Extraction and characterisation together exceed the plan's 900 s by 59 s, and the install and unit tests exceed their 240 s by 33 s. The characterisation of 19 cells took 2200 to 2256 s of CPU in the runs of ``make`` on eight cores at commits c884857 and 9ddd240, against 2333 s for 11 cells at commit 2d00ed7, because every table now runs as one deck a slew row (the characterisation document). No table was dropped to fit. The block stage took 63 s, of which the route step with its spacing pass took 47 s. A second run of the same script, in a clone of commit 1fbb2cd, whose only change is one shared argument parser for the project's checks, took 2960 s: install 54, layouts 73, extraction 9, characterisation 1117, block 80, unit tests 256 and signoff 1368 s. The characterisation and signoff stages ran the same decks in both runs and still differ by 17% and 12%, so a single run's stage times carry that much uncertainty on this machine.
+Every stage is within the plan's budget. The characterisation took 1536 and 1555 s of CPU. Two earlier runs in the same way, of commit 39c2f4f (latch limit 32 fF), took 907 and 892 s for the characterisation and 2317 and 2287 s in all, and the runs of commits 79b4514 and 1fbb2cd before this work took 951 and 1117 s for the characterisation and 2590 and 2960 s in all. The characterisation has not reached 500 s on two cores. The characterisation document lists where its CPU time goes.
 
-In the signoff run, logic took 867 s, spec 1191 s and arcs 1200 s of the 1224 s, since signoff runs its checks side by side. The spec check holds the six testbenches at three corners, the noise testbenches again at 125 C, and the 30 mismatch samples of the two delay testbenches at tt. On two other cores, the 30 samples took 74 s of CPU for or8_delay and 114 s for or16_delay, and one run of a testbench at one corner took 5 to 8 s (delay), 11 to 16 s (power) and 13 to 31 s (noise). The fault entry took 22 s.
+In these runs signoff's arcs check took about 1210 s, spec about 1200 s and logic about 890 s, side by side. The spec check holds the six testbenches at three corners, the noise testbenches again at 125 C, and the 30 mismatch samples of the two delay testbenches at tt.

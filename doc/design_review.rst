@@ -142,5 +142,5 @@ In the last column, a key such as ``brief:ci:budget`` is an open item of the pen
    * - C4
      - The FVCDK-SS setup_falling follows the CLK to OUT rise delay, about 7.4 ps per fF at ss. Measured at 20 fF (0.79 ns for the OR16 at ss) it is optimistic at a larger load, and an input rising 1.0 ns before CLK falls would pass STA at 140 fF and lose the held 1.
      - medium
-     - The latch's ``max_capacitance`` is held to 32 fF, the load at which its constraints are measured, because above about 40 fF at ss the setup leaves the span of the constraint search. Each latch constraint is searched at 20 fF and 32 fF and stated at the stricter load. The block's FVCDK-SS outputs each drive one small input.
+     - The latch's ``max_capacitance`` is held to 20 fF, the load at which its constraints are measured. A Liberty constraint has no load axis, and a setup stated at a larger load lies more than 30% above what the cell needs at signoff's grid point, which its arcs check refuses (704 ps against 493 ps for the OR8 at ss with a 32 fF limit, 619 ps against 433 ps with 24 fF). The block's FVCDK-SS outputs each drive one small input.
      - ``test_spice_latch_setup_verified_at_its_limit`` and ``test_spice_latch_setup_grows_with_load`` (tests/test_constraint.py), ``test_strictest_load_in_either_order``, the block's STA at tt, ss and ff with max capacitance in ``make``.
